@@ -1,24 +1,39 @@
 # bunzcd build and checks
 
+CELLS := bias cgstage trimdac blanking gain2 frontend
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all test signoff clean
+.PHONY: all netlists function test pytest signoff clean
 
-all:
-	@echo "no schematic or bench is built yet; see signoff/pending"
+all: netlists function
 
-test: signoff
+netlists: $(NETLISTS)
 
-signoff:
+# xschem wants its own folder under HOME, even when HOME is empty
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) | build/xschem
+	@mkdir -p "$$HOME/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+		-o build/xschem -N $*.spice $< >build/xschem/$*.log 2>&1
+	@if grep -q '^\*\*\.subckt\|net[0-9]' $@; then echo "$@: open pin or missing subckt" >&2; exit 1; fi
+
+function: netlists
+	signoff sim signoff/bunzcd.toml function --corner tt
+
+test: pytest signoff
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff: netlists | build
 	@set -e; for config in $(CONFIGS); do \
 		signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
 		tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)'; \
 	done
 
-build:
-	mkdir -p build
-
-signoff: | build
+build build/xschem:
+	mkdir -p $@
 
 clean:
 	rm -rf build

@@ -1,0 +1,129 @@
+* bunzcd function: four DCM cycles, the flag turning the low-side switch off
+.include ../spice/bunzcd.spice
+.include power_stage.spice
+
+* supplies: detector, power stage, converter output
+vsupply supply 0 {vdd}
+rsupply supply vdd 1
+vinput vin 0 {vdd}
+voutput outsrc 0 pwl(0 1.0 14u 1.0 14.01u 0.1)
+routput outsrc vout 0.1
+
+* power stage and inductor; the inductance is set from the measured on-resistance below
+xpower vin 0 drain ls_on hs_on power_stage
+lind drain vout 100u
+xron vin 0 rondrain ron_probe
+
+* Kelvin sense lines and detector ground
+rsense drain sw 1
+rsensegnd swgnd 0 1
+rground vss 0 1
+
+* detector at code 01101
+xdut vdd vss sw swgnd en blank trim4 trim3 trim2 trim1 trim0 zc bunzcd
+xload vdd vss zc zcb flag_load
+ven ensrc 0 pwl(0 0 100n 0 102n {vdd})
+xen vdd vss ensrc en logic_in
+vt4 t4 0 0
+vt3 t3 0 {vdd}
+vt2 t2 0 {vdd}
+vt1 t1 0 0
+vt0 t0 0 {vdd}
+xt4 vdd vss t4 trim4 logic_in
+xt3 vdd vss t3 trim3 logic_in
+xt2 vdd vss t2 trim2 logic_in
+xt1 vdd vss t1 trim1 logic_in
+xt0 vdd vss t0 trim0 logic_in
+
+* controller: cycle starts at 3, 7, 14 and 21 us
+* high side on for 1.5 us (fast cycles) or 0.3 us (slow), 20 ns dead time, release 150 ns after turn-on
+vhs hssrc 0 pwl(0 0 3u 0 3.002u {vdd} 4.5u {vdd} 4.502u 0 7u 0 7.002u {vdd} 8.5u {vdd} 8.502u 0
++ 14u 0 14.002u {vdd} 14.3u {vdd} 14.302u 0 21u 0 21.002u {vdd} 21.3u {vdd} 21.302u 0)
+xhs vdd vss hssrc hs_on logic_in
+vset setsrc 0 pwl(0 {vdd} 4.52u {vdd} 4.522u 0 4.542u 0 4.544u {vdd} 8.52u {vdd} 8.522u 0 8.542u 0 8.544u {vdd}
++ 14.32u {vdd} 14.322u 0 14.342u 0 14.344u {vdd} 21.32u {vdd} 21.322u 0 21.342u 0 21.344u {vdd})
+xset vdd vss setsrc set_n logic_in
+vend endsrc 0 pwl(0 0 2.9u 0 2.902u {vdd} 6.9u {vdd} 6.902u 0 6.95u 0 6.952u {vdd}
++ 13.9u {vdd} 13.902u 0 13.95u 0 13.952u {vdd} 20.9u {vdd} 20.902u 0 20.95u 0 20.952u {vdd}
++ 27.9u {vdd} 27.902u 0 27.95u 0 27.952u {vdd})
+xend vdd vss endsrc end_n logic_in
+vsense sensesrc 0 pwl(0 0 4.69u 0 4.692u {vdd} 6.8u {vdd} 6.802u 0 8.69u 0 8.692u {vdd} 13.8u {vdd} 13.802u 0
++ 14.49u 0 14.492u {vdd} 20.8u {vdd} 20.802u 0 21.49u 0 21.492u {vdd} 27.8u {vdd} 27.802u 0)
+xsense vdd vss sensesrc sense logic_in
+
+* set-reset latch: set by the turn-on pulse, reset by the flag or the end of the cycle
+xlatchq set_n qb vss vss vdd vdd ls_on sky130_fd_sc_hd__nand2_1
+xlatchqb zcb end_n ls_on vss vss vdd vdd qb sky130_fd_sc_hd__nand3_1
+xblank ls_on sense vss vss vdd vdd blank sky130_fd_sc_hd__nand2_1
+
+.control
+set num_threads=1
+save v(sw) v(swgnd) v(zc) v(blank) v(sense) v(xpower.lsgate) i(lind) v(rondrain) i(vsupply)
+
+* slope from the on-resistance: 20 mV/us at 1.0 V across the inductor
+op
+let ron = v(rondrain) / 10m
+let lvalue = ron * 1.0 / 20e3
+alter lind = lvalue
+echo "ron_ohm = $&ron"
+
+tran 1n 28u 0 2n
+
+let vsense = v(sw) - v(swgnd)
+let slope_fast = 20
+let slope_slow = 2
+
+* switch-off instant and drop, each cycle
+meas tran toff1 when v(xpower.lsgate)=0.9 fall=1 from=4.5u to=7u
+meas tran toff2 when v(xpower.lsgate)=0.9 fall=1 from=8.5u to=14u
+meas tran toff3 when v(xpower.lsgate)=0.9 fall=1 from=14.3u to=21u
+meas tran toff4 when v(xpower.lsgate)=0.9 fall=1 from=21.3u to=28u
+meas tran drop1 find vsense at=toff1
+meas tran drop2 find vsense at=toff2
+meas tran drop3 find vsense at=toff3
+meas tran drop4 find vsense at=toff4
+
+* flag edges after release, each cycle
+let high = v(zc) gt 0.9
+let n = length(high)
+let later = time[1, n - 1]
+let edge = (high[1, n - 1] - high[0, n - 2]) gt 0.5
+let edges1 = mean(edge * (later ge 4.69u) * (later le 7u)) * (n - 1)
+let edges2 = mean(edge * (later ge 8.69u) * (later le 14u)) * (n - 1)
+let edges3 = mean(edge * (later ge 14.49u) * (later le 21u)) * (n - 1)
+let edges4 = mean(edge * (later ge 21.49u) * (later le 28u)) * (n - 1)
+
+let high1 = 4m + 100n * slope_fast * 1e3
+let high3 = 4m + 100n * slope_slow * 1e3
+let ok1 = (edges1 eq 1) and (drop1 ge -4m) and (drop1 le high1)
+let ok2 = (edges2 eq 1) and (drop2 ge -4m) and (drop2 le high1)
+let ok3 = (edges3 eq 1) and (drop3 ge -4m) and (drop3 le high3)
+let ok4 = (edges4 eq 1) and (drop4 ge -4m) and (drop4 le high3)
+let cycles = ok1 + ok2 + ok3 + ok4
+
+* reverse charge while the low side conducts
+let conducting = v(xpower.lsgate) gt 0.9
+let reverse = (i(lind) lt 0) * conducting * (-i(lind))
+let charge = integ(reverse)
+let charge_pc = charge[length(charge) - 1] * 1e12 / 4
+
+let drop1_mv = drop1 * 1e3
+let drop2_mv = drop2 * 1e3
+let drop3_mv = drop3 * 1e3
+let drop4_mv = drop4 * 1e3
+let sw_low = vecmin(v(sw))
+let sw_high = vecmax(v(sw))
+echo "drop1_mv = $&drop1_mv"
+echo "drop2_mv = $&drop2_mv"
+echo "drop3_mv = $&drop3_mv"
+echo "drop4_mv = $&drop4_mv"
+echo "edges1 = $&edges1"
+echo "edges2 = $&edges2"
+echo "edges3 = $&edges3"
+echo "edges4 = $&edges4"
+echo "sw_min_v = $&sw_low"
+echo "sw_max_v = $&sw_high"
+echo "reverse_charge_pc = $&charge_pc"
+echo "cycles_ok = $&cycles"
+.endc
+.end

@@ -1,0 +1,164 @@
+"""Measurements shared by the bunzcd benches: crossings, delays, averages and thresholds."""
+
+import math
+import re
+
+
+class MeasureError(ValueError):
+    """A measurement that cannot be made from the data it was given."""
+
+
+def _check(times, values):
+    if len(times) != len(values):
+        raise MeasureError(f"{len(times)} times against {len(values)} values")
+    if len(times) < 2:
+        raise MeasureError("fewer than two points")
+    for value in (*times, *values):
+        if not isinstance(value, (int, float)) or math.isnan(value) or math.isinf(value):
+            raise MeasureError(f"not a finite number: {value!r}")
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise MeasureError("the axis is not ascending")
+
+
+def crossings(times, values, level, edge="rise", after=None):
+    """Every time at which values pass level in the given direction, interpolated linearly."""
+    _check(times, values)
+    if edge not in ("rise", "fall", "either"):
+        raise MeasureError(f"unknown edge {edge!r}")
+    found = []
+    for index in range(1, len(times)):
+        start, end = values[index - 1] - level, values[index] - level
+        rising = start < 0 <= end
+        falling = start > 0 >= end
+        if (edge == "rise" and rising) or (edge == "fall" and falling) or (edge == "either" and (rising or falling)):
+            share = start / (start - end)
+            moment = times[index - 1] + share * (times[index] - times[index - 1])
+            if after is None or moment > after:
+                found.append(moment)
+    return found
+
+
+def crossing(times, values, level, edge="rise", after=None):
+    """The first crossing, which must exist."""
+    found = crossings(times, values, level, edge, after)
+    if not found:
+        raise MeasureError(f"no {edge} crossing of {level}" + (f" after {after}" if after is not None else ""))
+    return found[0]
+
+
+def delay(times, cause, cause_level, effect, effect_level, cause_edge="rise", effect_edge="rise", after=None):
+    """From the first cause crossing to the first effect crossing after it."""
+    start = crossing(times, cause, cause_level, cause_edge, after)
+    return crossing(times, effect, effect_level, effect_edge, start) - start
+
+
+def average(times, values, start, stop):
+    """Time average of a piecewise-linear waveform from start to stop."""
+    _check(times, values)
+    if not times[0] <= start < stop <= times[-1]:
+        raise MeasureError(f"window {start} to {stop} lies outside {times[0]} to {times[-1]}")
+
+    def at(moment):
+        for index in range(1, len(times)):
+            if times[index] >= moment:
+                span = times[index] - times[index - 1]
+                share = 0.0 if span == 0 else (moment - times[index - 1]) / span
+                return values[index - 1] + share * (values[index] - values[index - 1])
+        return values[-1]
+
+    points = [(start, at(start))]
+    points += [(t, v) for t, v in zip(times, values) if start < t < stop]
+    points.append((stop, at(stop)))
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+def settle_time(times, values, target, band, start):
+    """Time after start at which values enter target +- band and stay there to the end; None if they never do."""
+    _check(times, values)
+    if band <= 0 or target == 0:
+        raise MeasureError("the band and the target must be non-zero")
+    limit = abs(band * target)
+    entered = None
+    for moment, value in zip(times, values):
+        if moment < start:
+            continue
+        inside = abs(value - target) <= limit
+        if inside and entered is None:
+            entered = moment
+        elif not inside:
+            entered = None
+    return None if entered is None else entered - start
+
+
+def threshold(sweep, flag, level):
+    """The sweep value at which the flag first rises through level."""
+    return crossing(sweep, flag, level, "rise")
+
+
+def trim_code(flags):
+    """The highest code whose flag is low with the input shorted, or None if every flag is high."""
+    low = [code for code, flag in enumerate(flags) if not flag]
+    return max(low) if low else None
+
+
+def steps_lsb(thresholds):
+    """Smallest and largest step between neighbouring codes, in units of the mean step."""
+    if len(thresholds) < 3:
+        raise MeasureError("need at least three codes")
+    steps = [earlier - later for earlier, later in zip(thresholds, thresholds[1:])]
+    mean = (thresholds[0] - thresholds[-1]) / (len(thresholds) - 1)
+    if mean <= 0:
+        raise MeasureError("the threshold does not fall with the code")
+    return min(steps) / mean, max(steps) / mean
+
+
+def trim_cover(at_lowest_code, at_highest_code):
+    """Margin by which zero lies between the thresholds at the two end codes; negative when outside."""
+    return min(at_lowest_code, -at_highest_code)
+
+
+def worst(values, key=abs):
+    """The value farthest from zero (or largest by key)."""
+    if not values:
+        raise MeasureError("nothing to pick from")
+    return max(values, key=key)
+
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+def figures(text, names):
+    """Read 'name = number' lines; every name must be present and numeric."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match[1] in names:
+            try:
+                found[match[1]] = float(match[2])
+            except ValueError as error:
+                raise MeasureError(f"{match[1]} is not a number: {match[2]!r}") from error
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError("missing: " + ", ".join(missing))
+    return found
+
+
+def table(path, columns):
+    """Read an ngspice wrdata file: pairs of (axis, value) columns, one row a line."""
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != 2 * columns:
+                raise MeasureError(f"{path}:{number}: {len(words)} columns, expected {2 * columns}")
+            try:
+                rows.append([float(word) for word in words])
+            except ValueError as error:
+                raise MeasureError(f"{path}:{number}: {error}") from error
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    axis = [row[0] for row in rows]
+    return axis, [[row[2 * index + 1] for row in rows] for index in range(columns)]

@@ -1,0 +1,59 @@
+#!/usr/bin/env python3
+"""Ramp bench: the drop rises from its forward peak through the trimmed threshold at 20 mV/us."""
+
+import sys
+
+import measure
+import simulate
+
+SLOPE = 20e3  # V/s, 20 mV/us
+OUTPUT = 1.0  # converter output while the low side conducts
+BELOW = 30e-3  # forward peak below the threshold
+START = 3e-6
+DEAD = 20e-9
+RELEASE = 150e-9
+
+
+def main():
+    corner = simulate.Corner()
+    code = simulate.trim_code(corner, 1.8)
+    vth_mv, ron, gain = simulate.threshold_at(corner, code)
+    vdd = corner.vdd
+
+    # peak current from the high side's on time, slope from the measured on-resistance
+    inductance = ron * OUTPUT / SLOPE
+    peak = (BELOW - vth_mv * 1e-3) / ron
+    on_time = peak * inductance / (vdd - OUTPUT)
+    off = START + on_time
+    release = off + DEAD + RELEASE
+    crossing_time = off + DEAD + BELOW / SLOPE
+    stop = crossing_time + 1.0e-6
+
+    body = simulate.detector(code, waves={"vblank": simulate.pwl(simulate.pulse_points(vdd, [0.0, release]))})
+    body += simulate.switching(inductance, [(0, OUTPUT), (stop, OUTPUT)], [START, off], [off + DEAD], vdd)
+    times, (sense, flag, blank, node) = simulate.transient(
+        corner, "ramp", body, stop, ["v(sw)-v(swgnd)", "v(zc)", "v(blank)", "v(sw)"])
+
+    released = measure.crossing(times, blank, vdd / 2, "fall", START)
+    crossed = measure.crossing(times, sense, vth_mv * 1e-3, "rise", released)
+    flagged = measure.crossing(times, flag, vdd / 2, "rise", released)
+    before = [(t, v) for t, v in zip(times, sense) if crossed - 300e-9 <= t <= crossed - 50e-9]
+    slope = (before[-1][1] - before[0][1]) / (before[-1][0] - before[0][0])
+
+    print(f"trim_code = {code}")
+    print(f"vth_trimmed_mv = {vth_mv:.4f}")
+    print(f"ron_ohm = {ron:.4f}")
+    print(f"stage1_gain = {gain:.2f}")
+    print(f"slope_mv_per_us = {slope * 1e-3:.3f}")
+    print(f"peak_mv = {min(v for t, v in zip(times, sense) if t > released) * 1e3:.3f}")
+    print(f"sw_min_v = {min(node):.4f}")
+    print(f"sw_max_v = {max(node):.4f}")
+    print(f"delay_ns = {(flagged - crossed) * 1e9:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasureError as error:
+        print(f"ramp: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,201 @@
+"""Deck assembly and ngspice runs for the command benches."""
+
+import os
+import pathlib
+import re
+import subprocess
+
+import measure
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+# Kit cells that the benches place around the detector
+KIT_CELLS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2",
+             "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__nand3_1"]
+
+FAILURES = re.compile(r"^(error|.*\berror:|.*simulation\(s\) aborted|.*timestep too small|.*singular matrix"
+                      r"|.*no such vector|.*measure .* failed|.*could not find)", re.IGNORECASE)
+
+
+class Corner:
+    """The corner that signoff asks for, from its environment."""
+
+    def __init__(self, environ=os.environ):
+        try:
+            self.temp = float(environ["SIGNOFF_TEMP"])
+            self.vdd = float(environ["SIGNOFF_VDD"])
+            self.header = environ["SIGNOFF_HEADER"]
+            self.netlist = environ["SIGNOFF_NETLIST"]
+            self.folder = pathlib.Path(environ.get("SIGNOFF_DIR") or ".")
+        except KeyError as missing:
+            raise SystemExit(f"not run by signoff: {missing} is not set")
+        self.name = environ.get("SIGNOFF_CORNER", "")
+        self.seed = environ.get("SIGNOFF_SEED", "")
+
+
+def preamble(corner):
+    return "\n".join([
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f".include {ROOT / 'spice' / 'bunzcd.spice'}",
+        f".include {ROOT / 'benches' / 'power_stage.spice'}",
+    ])
+
+
+def detector(code=0b01101, en=1, blank=0, waves=None, trim_sources=True):
+    """The detector on the power stage, with trim, en and blank from alterable sources through kit buffers.
+
+    waves maps a source name (ven, vblank) to a waveform that replaces its level."""
+    levels = {f"vt{bit}": code >> bit & 1 for bit in range(5)} if trim_sources else {}
+    levels.update(ven=en, vblank=blank)
+    waves = waves or {}
+    sources = "\n".join(f"{name} {name}src 0 " + waves.get(name, f"dc {{vsup*{level}}}") for name, level in levels.items())
+    return f"""
+.param vsup=1.8
+vsupply supply 0 dc {{vsup}}
+rsupply supply vdd 1
+vinput vin 0 dc {{vsup}}
+
+* power stage, Kelvin sense lines, detector ground
+xron vin 0 rondrain ron_probe
+rsense drain sw 1
+rsensegnd swgnd 0 1
+rground vss 0 1
+
+{sources}
+xen vdd vss vensrc en logic_in
+xblank vdd vss vblanksrc blank logic_in
+xt4 vdd vss vt4src trim4 logic_in
+xt3 vdd vss vt3src trim3 logic_in
+xt2 vdd vss vt2src trim2 logic_in
+xt1 vdd vss vt1src trim1 logic_in
+xt0 vdd vss vt0src trim0 logic_in
+xdut vdd vss sw swgnd en blank trim4 trim3 trim2 trim1 trim0 zc bunzcd
+xload vdd vss zc zcb flag_load
+"""
+
+
+def set_supply(volts):
+    """Control lines that move every supply and logic level to volts."""
+    return f"alterparam vsup = {volts}\nreset"
+
+
+def set_code(code, volts):
+    return "\n".join(f"alter vt{bit} dc = {volts if code >> bit & 1 else 0}" for bit in range(5))
+
+
+def run(corner, name, text):
+    """Run one deck in the corner's folder; fail on any simulator error."""
+    deck = corner.folder / f"{name}.sp"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=corner.folder,
+                            timeout=1800)
+    log = result.stdout + result.stderr
+    (corner.folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.splitlines() if FAILURES.match(line.strip())]
+    if result.returncode != 0 or bad:
+        raise measure.MeasureError(f"{name}: ngspice failed ({result.returncode}): " + "; ".join(bad[:3]))
+    return log
+
+
+def switch_on_dc():
+    """Low side on, high side off, current set by the converter output through 5 ohm and the inductor."""
+    return """
+vls lssrc 0 dc {vsup}
+vhs hssrc 0 dc 0
+xls vdd vss lssrc ls_on logic_in
+xhs vdd vss hssrc hs_on logic_in
+xpower vin 0 drain ls_on hs_on power_stage
+lind drain vout 100u
+routput vout outsrc 5
+voutput outsrc 0 dc 0
+"""
+
+
+def trim_lines(temp, vdd, codes=range(32)):
+    """Control lines: the code sweep with the input shorted; flagN is zc at code N."""
+    lines = [f"option temp={temp}", set_supply(vdd)]
+    for code in codes:
+        lines += [set_code(code, vdd), "op", f"let flag{code} = v(zc)", f'echo "flag{code} = $&flag{code}"']
+    return lines
+
+
+def threshold_lines(code, vdd, label, table=None):
+    """Control lines: coarse and fine DC sweeps for the threshold at one code, echoed as label in mV."""
+    trip = vdd / 2
+    lines = [
+        set_code(code, vdd),
+        "dc voutput -0.12 0.12 1m",
+        f"meas dc coarse{label} when v(zc)={trip} rise=1",
+        f"let low{label} = coarse{label} - 2m",
+        f"let high{label} = coarse{label} + 2m",
+        f"dc voutput $&low{label} $&high{label} 20u",
+        f"meas dc sense{label} find v(sw) when v(zc)={trip} rise=1",
+        f"meas dc ground{label} find v(swgnd) when v(zc)={trip} rise=1",
+        f"let {label} = (sense{label} - ground{label}) * 1e3",
+        f'echo "{label} = $&{label}"',
+    ]
+    if table:
+        lines.append(f"wrdata {table} v(sw)-v(swgnd) v(xdut.d1)-v(xdut.dr)")
+    return lines
+
+
+def trim_code(corner, vdd):
+    """Full sweep at 27 C and 1.8 V; the highest code whose flag is low, or 0 when none is."""
+    text = "\n".join(["* bunzcd trim sweep", preamble(corner), detector(), switch_on_dc(), ".control",
+                      "set num_threads=1", *trim_lines(27.0, 1.8), ".endc", ".end"]) + "\n"
+    values = measure.figures(run(corner, "trim", text), [f"flag{code}" for code in range(32)])
+    code = measure.trim_code([values[f"flag{code}"] > 0.9 for code in range(32)])
+    return 0 if code is None else code
+
+
+def threshold_at(corner, code):
+    """DC threshold (mV), on-resistance (ohm) and stage 1 gain at the corner, at one code."""
+    text = "\n".join([
+        "* bunzcd threshold and on-resistance", preamble(corner), detector(), switch_on_dc(), ".control",
+        "set num_threads=1", f"option temp={corner.temp}", set_supply(corner.vdd),
+        "op", "let ron = v(rondrain) / 10m", 'echo "ron = $&ron"',
+        *threshold_lines(code, corner.vdd, "vth", "gain.txt"), ".endc", ".end"]) + "\n"
+    values = measure.figures(run(corner, "dc", text), ["ron", "vth"])
+    sense, (stage1,) = measure.table(corner.folder / "gain.txt", 1)
+    gain = (stage1[-1] - stage1[0]) / (sense[-1] - sense[0])
+    return values["vth"], values["ron"], gain
+
+
+def pwl(points):
+    """A PWL source from (time, value) pairs."""
+    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
+
+
+def pulse_points(level, edges, rise=2e-9):
+    """Logic waveform from 0, toggling at each time in edges with 2 ns edges."""
+    points, state = [(0.0, 0.0)], 0.0
+    for time in edges:
+        points.append((time, state))
+        state = level - state
+        points.append((time + rise, state))
+    return points
+
+
+def switching(inductance, vout, hs_edges, ls_edges, vdd):
+    """The power stage driven in time: hs_on and ls_on toggle at the given times, vout is a PWL list."""
+    return f"""
+vls lssrc 0 {pwl(pulse_points(vdd, ls_edges))}
+vhs hssrc 0 {pwl(pulse_points(vdd, hs_edges))}
+xls vdd vss lssrc ls_on logic_in
+xhs vdd vss hssrc hs_on logic_in
+xpower vin 0 drain ls_on hs_on power_stage
+lind drain vout {inductance:.6g}
+routput vout outsrc 0.1
+voutput outsrc 0 {pwl(vout)}
+"""
+
+
+def transient(corner, name, body, stop, saved):
+    """Run a transient at the corner and return the time axis and the saved signals."""
+    text = "\n".join([
+        f"* bunzcd {name}", preamble(corner), body, ".control", "set num_threads=1",
+        f"option temp={corner.temp}", set_supply(corner.vdd), f"tran 0.5n {stop:.6g} 0 1n",
+        f"wrdata {name}.txt " + " ".join(saved), ".endc", ".end"]) + "\n"
+    run(corner, name, text)
+    return measure.table(corner.folder / f"{name}.txt", len(saved))
