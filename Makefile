@@ -3,7 +3,7 @@
 CELLS := bias cgstage trimdac blanking gain2 frontend
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-NETLISTS := $(CELLS:%=build/xschem/%.spice)
+NETLISTS := $(CELLS:%=build/xschem/%.spice) build/xschem/frontend.top.spice
 
 .PHONY: all netlists function test pytest signoff clean
 
@@ -17,6 +17,11 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) | build/xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 		-o build/xschem -N $*.spice $< >build/xschem/$*.log 2>&1
 	@if grep -q '^\*\*\.subckt\|net[0-9]' $@; then echo "$@: open pin or missing subckt" >&2; exit 1; fi
+
+# The top includes the frontend alone; its leaf cells come from the cell netlists that signoff supplies
+build/xschem/frontend.top.spice: build/xschem/frontend.spice
+	awk '/^\.subckt frontend /,/^\.ends/' $< >$@
+	@grep -q '^\.ends' $@ || { echo "$@: no frontend subcircuit" >&2; exit 1; }
 
 function: netlists
 	signoff sim signoff/bunzcd.toml function --corner tt

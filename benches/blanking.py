@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Blanking bench: 2 us at the supply, body-diode conduction, then release above and below the threshold."""
 
-import sys
-
 import measure
 import simulate
 
@@ -52,7 +50,7 @@ def case(corner, code, vth_mv, ron, name, overdrive_mv):
 
 def main():
     corner = simulate.Corner()
-    code = simulate.trim_code(corner, 1.8)
+    code = simulate.trim_code(corner)
     vth_mv, ron, _ = simulate.threshold_at(corner, code)
     results = {name: case(corner, code, vth_mv, ron, name, overdrive) for name, overdrive in CASES.items()}
 
@@ -71,8 +69,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasureError as error:
-        print(f"blanking: {error}", file=sys.stderr)
-        sys.exit(1)
+    simulate.main(main, "blanking")

@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Ramp bench: the drop rises from its forward peak through the trimmed threshold at 20 mV/us."""
 
-import sys
-
 import measure
 import simulate
 
@@ -16,7 +14,7 @@ RELEASE = 150e-9
 
 def main():
     corner = simulate.Corner()
-    code = simulate.trim_code(corner, 1.8)
+    code = simulate.trim_code(corner)
     vth_mv, ron, gain = simulate.threshold_at(corner, code)
     vdd = corner.vdd
 
@@ -52,8 +50,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasureError as error:
-        print(f"ramp: {error}", file=sys.stderr)
-        sys.exit(1)
+    simulate.main(main, "ramp")

@@ -4,6 +4,7 @@ import os
 import pathlib
 import re
 import subprocess
+import sys
 
 import measure
 
@@ -15,6 +16,10 @@ KIT_CELLS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_h
 
 FAILURES = re.compile(r"^(error|.*\berror:|.*simulation\(s\) aborted|.*timestep too small|.*singular matrix"
                       r"|.*no such vector|.*measure .* failed|.*could not find)", re.IGNORECASE)
+
+
+# Halvings of the -0.12 V to 0.12 V output range: 30 uV of output, about 6 uV of drop
+BISECTIONS = 13
 
 
 class Corner:
@@ -51,6 +56,9 @@ def detector(code=0b01101, en=1, blank=0, waves=None, trim_sources=True):
     waves = waves or {}
     sources = "\n".join(f"{name} {name}src 0 " + waves.get(name, f"dc {{vsup*{level}}}") for name, level in levels.items())
     return f"""
+* the detector comes first, so that every deck of a sample draws the same mismatch for it
+xdut vdd vss sw swgnd en blank trim4 trim3 trim2 trim1 trim0 zc bunzcd
+
 .param vsup=1.8
 vsupply supply 0 dc {{vsup}}
 rsupply supply vdd 1
@@ -70,7 +78,6 @@ xt3 vdd vss vt3src trim3 logic_in
 xt2 vdd vss vt2src trim2 logic_in
 xt1 vdd vss vt1src trim1 logic_in
 xt0 vdd vss vt0src trim0 logic_in
-xdut vdd vss sw swgnd en blank trim4 trim3 trim2 trim1 trim0 zc bunzcd
 xload vdd vss zc zcb flag_load
 """
 
@@ -113,34 +120,55 @@ voutput outsrc 0 dc 0
 
 
 def trim_lines(temp, vdd, codes=range(32)):
-    """Control lines: the code sweep with the input shorted; flagN is zc at code N."""
-    lines = [f"option temp={temp}", set_supply(vdd)]
+    """Control lines: the code sweep with the input shorted; flagN is zc at code N.
+
+    The sweep leaves the trimmed code (the highest whose flag is low, as the search keeps a bit while
+    zc = 0) set on the trim sources and echoed as tcode, or code 0 with tfound = 0 when every flag is high."""
+    trip = vdd / 2
+    lines = [f"option temp={temp}", set_supply(vdd), "set tcode = 0", "set tfound = 0"]
+    lines += [f"set c{bit} = 0" for bit in range(5)]
     for code in codes:
-        lines += [set_code(code, vdd), "op", f"let flag{code} = v(zc)", f'echo "flag{code} = $&flag{code}"']
+        lines += [set_code(code, vdd), "op", f"let flag{code} = v(zc)", f'echo "flag{code} = $&flag{code}"',
+                  f"if flag{code} < {trip}", f"set tcode = {code}", "set tfound = 1"]
+        lines += [f"set c{bit} = {code >> bit & 1}" for bit in range(5)]
+        lines.append("end")
+    lines += ['echo "tcode = $tcode"', 'echo "tfound = $tfound"']
+    return lines
+
+
+def trimmed_code_lines(vdd):
+    """Control lines: put the code that trim_lines chose back on the trim sources, at levels of vdd."""
+    lines = []
+    for bit in range(5):
+        lines += [f"let level = $c{bit} * {vdd}", f"alter vt{bit} dc = $&level"]
     return lines
 
 
 def threshold_lines(code, vdd, label, table=None):
-    """Control lines: coarse and fine DC sweeps for the threshold at one code, echoed as label in mV."""
+    """Control lines: the threshold at one code (None: the code already set) by bisection on the
+    inductor current with DC operating points, echoed as label in mV (sense line minus ground line).
+
+    Variables, not vectors, carry the bounds, since each op opens a new plot."""
     trip = vdd / 2
-    lines = [
-        set_code(code, vdd),
-        "dc voutput -0.12 0.12 1m",
-        f"meas dc coarse{label} when v(zc)={trip} rise=1",
-        f"let low{label} = coarse{label} - 2m",
-        f"let high{label} = coarse{label} + 2m",
-        f"dc voutput $&low{label} $&high{label} 20u",
-        f"meas dc sense{label} find v(sw) when v(zc)={trip} rise=1",
-        f"meas dc ground{label} find v(swgnd) when v(zc)={trip} rise=1",
-        f"let {label} = (sense{label} - ground{label}) * 1e3",
+    lines = [] if code is None else [set_code(code, vdd)]
+    lines += [
+        "set lo = -0.12", "set hi = 0.12",
+        f"repeat {BISECTIONS}",
+        "let mid = ($lo + $hi) / 2", 'set midv = "$&mid"',
+        "alter voutput dc = $midv", "op",
+        f"if v(zc) > {trip}", "set hi = $midv", "else", "set lo = $midv", "end",
+        "end",
+        "let mid = ($lo + $hi) / 2", 'set midv = "$&mid"', "alter voutput dc = $midv", "op",
+        f"let {label} = (v(sw) - v(swgnd)) * 1e3",
         f'echo "{label} = $&{label}"',
     ]
     if table:
-        lines.append(f"wrdata {table} v(sw)-v(swgnd) v(xdut.d1)-v(xdut.dr)")
+        lines += ["let low = $midv - 0.5m", "let high = $midv + 0.5m", "dc voutput $&low $&high 50u",
+                  f"wrdata {table} v(sw)-v(swgnd) v(xdut.d1)-v(xdut.dr)"]
     return lines
 
 
-def trim_code(corner, vdd):
+def trim_code(corner):
     """Full sweep at 27 C and 1.8 V; the highest code whose flag is low, or 0 when none is."""
     text = "\n".join(["* bunzcd trim sweep", preamble(corner), detector(), switch_on_dc(), ".control",
                       "set num_threads=1", *trim_lines(27.0, 1.8), ".endc", ".end"]) + "\n"
@@ -152,10 +180,10 @@ def trim_code(corner, vdd):
 def threshold_at(corner, code):
     """DC threshold (mV), on-resistance (ohm) and stage 1 gain at the corner, at one code."""
     text = "\n".join([
-        "* bunzcd threshold and on-resistance", preamble(corner), detector(), switch_on_dc(), ".control",
+        "* bunzcd threshold and on-resistance", preamble(corner), detector(code), switch_on_dc(), ".control",
         "set num_threads=1", f"option temp={corner.temp}", set_supply(corner.vdd),
         "op", "let ron = v(rondrain) / 10m", 'echo "ron = $&ron"',
-        *threshold_lines(code, corner.vdd, "vth", "gain.txt"), ".endc", ".end"]) + "\n"
+        *threshold_lines(None, corner.vdd, "vth", "gain.txt"), ".endc", ".end"]) + "\n"
     values = measure.figures(run(corner, "dc", text), ["ron", "vth"])
     sense, (stage1,) = measure.table(corner.folder / "gain.txt", 1)
     gain = (stage1[-1] - stage1[0]) / (sense[-1] - sense[0])
@@ -199,3 +227,12 @@ def transient(corner, name, body, stop, saved):
         f"wrdata {name}.txt " + " ".join(saved), ".endc", ".end"]) + "\n"
     run(corner, name, text)
     return measure.table(corner.folder / f"{name}.txt", len(saved))
+
+
+def main(body, name):
+    """Run a bench's main; a measurement that can't be made exits non-zero with its reason."""
+    try:
+        body()
+    except measure.MeasureError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

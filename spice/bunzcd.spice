@@ -1,5 +1,6 @@
 * bunzcd zero-current detector, top level
-.include ../build/xschem/frontend.spice
+* the frontend subcircuit alone, cut from its xschem netlist by make; cgstage and trimdac are leaf cells
+.include ../build/xschem/frontend.top.spice
 
 .subckt bunzcd vdd vss sw swgnd en blank trim[4] trim[3] trim[2] trim[1] trim[0] zc
 
