@@ -14,6 +14,13 @@ FORWARD = 1e-3  # inductor current when the high side opens, so the body diode c
 DIODE = 0.65
 CASES = {"above5": 5.0, "below1": -1.0, "below5": -5.0}
 
+# T-switch, transmission gate and clamp: every pair of terminals of a device
+SWITCH_NODES = ["sw", "swgnd", "xdut.xs", "xdut.xr", "xdut.xblanking.tee", "xdut.xblanking.on", "xdut.xblanking.off"]
+TERMINALS = [("sw", "xdut.xblanking.on"), ("sw", "xdut.xblanking.tee"), ("xdut.xblanking.on", "xdut.xblanking.tee"),
+             ("xdut.xblanking.tee", "xdut.xblanking.off"), ("xdut.xblanking.tee", "swgnd"),
+             ("xdut.xs", "xdut.xblanking.tee"), ("xdut.xs", "xdut.xblanking.on"), ("xdut.xs", "xdut.xblanking.off"),
+             ("xdut.xs", "xdut.xr"), ("xdut.xr", "xdut.xblanking.off")]
+
 
 def case(corner, code, vth_mv, ron, name, overdrive_mv):
     vdd = corner.vdd
@@ -30,16 +37,17 @@ def case(corner, code, vth_mv, ron, name, overdrive_mv):
 
     body = simulate.detector(code, waves={"vblank": simulate.pwl(simulate.pulse_points(vdd, [0.0, RELEASE]))})
     body += simulate.switching(inductance, vout, [HIGH_START, HIGH_STOP], [turn_on], vdd)
-    saved = ["v(sw)-v(swgnd)", "v(zc)", "v(blank)", "v(sw)", "v(xdut.xs)", "v(xdut.xr)", "v(swgnd)"]
-    times, (sense, flag, blank, node, inner, replica, ground) = simulate.transient(
-        corner, name, body, RELEASE + WINDOW, saved)
+    saved = ["v(sw)-v(swgnd)", "v(zc)", "v(blank)"] + [f"v({node})" for node in SWITCH_NODES]
+    times, (sense, flag, blank, *nodes) = simulate.transient(corner, name, body, RELEASE + WINDOW, saved)
+    voltages = dict(zip(SWITCH_NODES, nodes))
+    node = voltages["sw"]
 
     released = measure.crossing(times, blank, vdd / 2, "fall", HIGH_STOP)
     at_release = next(v for t, v in zip(times, sense) if t >= released)
     window = [(t, f) for t, f in zip(times, flag) if released <= t <= released + WINDOW]
     high_time = sum(t1 - t0 for (t0, f0), (t1, f1) in zip(window, window[1:]) if f0 > vdd / 2 and f1 > vdd / 2)
     rises = measure.crossings(times, flag, vdd / 2, "rise", released)
-    across = max(max(abs(s - x), abs(x - r)) for s, x, r in zip(node, inner, replica))
+    across = max(max(abs(a - b) for a, b in zip(voltages[first], voltages[second])) for first, second in TERMINALS)
     return {
         "drop_mv": at_release * 1e3,
         "resolve_ns": (rises[0] - released) * 1e9 if rises else None,

@@ -58,7 +58,7 @@ xblank ls_on sense vss vss vdd vdd blank sky130_fd_sc_hd__nand2_1
 
 .control
 set num_threads=1
-save v(sw) v(swgnd) v(zc) v(blank) v(sense) v(xpower.lsgate) i(lind) v(rondrain) i(vsupply)
+save v(sw) v(swgnd) v(zc) v(blank) v(sense) v(ls_on) v(xpower.lsgate) i(lind) v(rondrain) i(vsupply) v(vin)
 
 * slope from the on-resistance: 20 mV/us at 1.0 V across the inductor
 op
@@ -67,24 +67,27 @@ let lvalue = ron * 1.0 / 20e3
 alter lind = lvalue
 echo "ron_ohm = $&ron"
 
-tran 1n 28u 0 2n
+* the flag is a pulse of about 1.5 ns before the hold clears it, so the step is held short
+option method=gear
+tran 0.25n 28u 0 0.25n
 
 let vsense = v(sw) - v(swgnd)
+let half = v(vin)[0] / 2
 let slope_fast = 20
 let slope_slow = 2
 
-* switch-off instant and drop, each cycle
-meas tran toff1 when v(xpower.lsgate)=0.9 fall=1 from=4.5u to=7u
-meas tran toff2 when v(xpower.lsgate)=0.9 fall=1 from=8.5u to=14u
-meas tran toff3 when v(xpower.lsgate)=0.9 fall=1 from=14.3u to=21u
-meas tran toff4 when v(xpower.lsgate)=0.9 fall=1 from=21.3u to=28u
+* switch-off command and drop, each cycle
+meas tran toff1 when v(ls_on)=$&half fall=1 from=4.6u to=7u
+meas tran toff2 when v(ls_on)=$&half fall=1 from=8.6u to=14u
+meas tran toff3 when v(ls_on)=$&half fall=1 from=14.4u to=21u
+meas tran toff4 when v(ls_on)=$&half fall=1 from=21.4u to=28u
 meas tran drop1 find vsense at=toff1
 meas tran drop2 find vsense at=toff2
 meas tran drop3 find vsense at=toff3
 meas tran drop4 find vsense at=toff4
 
 * flag edges after release, each cycle
-let high = v(zc) gt 0.9
+let high = v(zc) gt half
 let n = length(high)
 let later = time[1, n - 1]
 let edge = (high[1, n - 1] - high[0, n - 2]) gt 0.5
@@ -95,14 +98,14 @@ let edges4 = mean(edge * (later ge 21.49u) * (later le 28u)) * (n - 1)
 
 let high1 = 4m + 100n * slope_fast * 1e3
 let high3 = 4m + 100n * slope_slow * 1e3
-let ok1 = (edges1 eq 1) and (drop1 ge -4m) and (drop1 le high1)
-let ok2 = (edges2 eq 1) and (drop2 ge -4m) and (drop2 le high1)
-let ok3 = (edges3 eq 1) and (drop3 ge -4m) and (drop3 le high3)
-let ok4 = (edges4 eq 1) and (drop4 ge -4m) and (drop4 le high3)
+let ok1 = (edges1 gt 0.5) and (edges1 lt 1.5) and (drop1 ge -4m) and (drop1 le high1)
+let ok2 = (edges2 gt 0.5) and (edges2 lt 1.5) and (drop2 ge -4m) and (drop2 le high1)
+let ok3 = (edges3 gt 0.5) and (edges3 lt 1.5) and (drop3 ge -4m) and (drop3 le high3)
+let ok4 = (edges4 gt 0.5) and (edges4 lt 1.5) and (drop4 ge -4m) and (drop4 le high3)
 let cycles = ok1 + ok2 + ok3 + ok4
 
 * reverse charge while the low side conducts
-let conducting = v(xpower.lsgate) gt 0.9
+let conducting = v(xpower.lsgate) gt half
 let reverse = (i(lind) lt 0) * conducting * (-i(lind))
 let charge = integ(reverse)
 let charge_pc = charge[length(charge) - 1] * 1e12 / 4

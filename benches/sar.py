@@ -8,7 +8,8 @@ import measure
 import simulate
 
 PERIOD = 1e-6
-SETTLE = 3
+SETTLE = 2
+STEP = 10e-9
 RESET_END = 2e-6
 START = 3e-6
 STOP = START + 6 * (SETTLE + 2) * PERIOD + 3e-6
@@ -39,7 +40,7 @@ asar [dclock dreset dstart dzc ds3 ds2 ds1 ds0] [dt4 dt3 dt2 dt1 dt0 ddone dfail
 abridgeout [dt4 dt3 dt2 dt1 dt0 ddone dfail] [vt4src vt3src vt2src vt1src vt0src donesrc failsrc] fromlogic
 """
     saved = [f"v(vt{bit}src)" for bit in (4, 3, 2, 1, 0)] + ["v(donesrc)", "v(failsrc)", "v(zc)"]
-    times, signals = simulate.transient(corner, "sar", body, STOP, saved)
+    times, signals = simulate.transient(corner, "sar", body, STOP, saved, STEP)
     if signals[5][-1] < vdd / 2:
         raise measure.MeasureError("the search did not finish")
     code = sum(1 << bit for bit, wave in zip((4, 3, 2, 1, 0), signals[:5]) if wave[-1] > vdd / 2)

@@ -185,7 +185,7 @@ def threshold_at(corner, code):
         "op", "let ron = v(rondrain) / 10m", 'echo "ron = $&ron"',
         *threshold_lines(None, corner.vdd, "vth", "gain.txt"), ".endc", ".end"]) + "\n"
     values = measure.figures(run(corner, "dc", text), ["ron", "vth"])
-    sense, (stage1,) = measure.table(corner.folder / "gain.txt", 1)
+    _, (sense, stage1) = measure.table(corner.folder / "gain.txt", 2)
     gain = (stage1[-1] - stage1[0]) / (sense[-1] - sense[0])
     return values["vth"], values["ron"], gain
 
@@ -219,11 +219,11 @@ voutput outsrc 0 {pwl(vout)}
 """
 
 
-def transient(corner, name, body, stop, saved):
-    """Run a transient at the corner and return the time axis and the saved signals."""
+def transient(corner, name, body, stop, saved, step=1e-9):
+    """Run a transient at the corner and return the time axis and the saved signals; step is the longest."""
     text = "\n".join([
         f"* bunzcd {name}", preamble(corner), body, ".control", "set num_threads=1",
-        f"option temp={corner.temp}", set_supply(corner.vdd), f"tran 0.5n {stop:.6g} 0 1n",
+        f"option temp={corner.temp}", set_supply(corner.vdd), f"tran {step / 2:.6g} {stop:.6g} 0 {step:.6g}",
         f"wrdata {name}.txt " + " ".join(saved), ".endc", ".end"]) + "\n"
     run(corner, name, text)
     return measure.table(corner.folder / f"{name}.txt", len(saved))
