@@ -1,3 +1,58 @@
 # Design failures
 
-Each design failure met in simulation is kept here with its cause and fix. No circuit has been simulated yet, so none is recorded.
+Each failure met in simulation while the first cut was built, with its cause and the change that fixed it. Figures come from the schematic in ngspice unless a line says otherwise.
+
+## Bias
+
+**Start-up stalled at ss_cold.** A start-up of one device, driven straight from the loop, left the reference in its zero-current state at ss_cold. The start-up now injects through MS2 from a kick node, which MD1 pulls low while `pgate` sits at the supply (the loop is dead) and MD2 pulls high once the loop carries current.
+
+**Start-up detector drew current.** A first detector that stayed on beside the running loop cost a significant part of the bias current. MD1 and MD2 take current only while the kick node moves.
+
+**Slow start-up at ss_cold.** With a weak injection device the reference took about 6 µs to settle at ss_cold. MS2 was widened to W = 1 µm, L = 0.5 µm, which brings the tt figure to 2.2 µs.
+
+**Sawtooth on the meter current.** Trapezoidal integration left a point-to-point sawtooth of about 20 % on the meter current in the start-up bench, which moved the settling time. The bench uses Gear integration.
+
+**Supply sensitivity.** The L = 2 µm units of the multiplier showed drain-induced barrier lowering in the current over 1.62 to 1.98 V. The units were lengthened to L = 4 µm.
+
+## Stage 2
+
+**No headroom at ss_cold.** A plain pfet_01v8 pair with its sources under a tail source ran out of headroom with `d1` and `dr` near 0.55 V at ss_cold. The pair is now pfet_01v8_lvt.
+
+**Mismatch of the lvt pair.** The lvt devices carry a larger threshold mismatch (10.89 mV·µm), so the pair was sized to W = 5.4 µm, L = 0.75 µm (σ about 7.85 mV, 0.3 mV or so at the input after A1). The 5 mV stage-2 target of the first sizing is not met, and the 30-sample threshold run shows the total.
+
+**Tail current 18 % low.** A W = 4 µm tail fell into another width bin of the model than its W = 2 µm reference. The tail is two W = 2 µm devices.
+
+**Mirror size.** A larger nfet mirror slowed the stage on the ramp, so W = 1 µm, L = 2 µm was kept.
+
+## Blanking
+
+**Series device conducting at sw = −0.9 V.** With its gate low, the T-switch's series nfet still conducted when the body diode took `sw` to −0.9 V, because its source then sat below its gate. The series device is now W = 2 µm and the shunt W = 12 µm, so the shunt holds the tee at `swgnd`. The tee still moves by 7 to 11 mV with `sw` at the supply, which is open.
+
+**Release too slow.** The park and hold release delay was 31 ns, which ate into the 150 ns recovery. The delay inverter now uses a pfet of L = 4 µm with four 4 µm × 4 µm MIM capacitors, for about 15 ns at tt.
+
+## Frontend
+
+**Load width bin.** A single W = 6 µm pfet load fell into another width bin than the W = 2 µm bias diode it mirrors. Each load is three W = 2 µm, L = 8 µm devices.
+
+**DAC unit current.** A single W = 0.42 µm, L = 18 µm unit gave 94 nA, twice the planned 46 nA, because the narrow-width effect raises its current. Each unit is two such devices in series (45.9 nA at tt).
+
+**Stage 1 gain low.** With the planned 0.5 MΩ from `d1` to `dr`, A1 fell below 20 at code 0 because `dr` is itself a low-impedance node that the resistor loads. The resistor is six res_high_po legs of W = 0.35 µm, L = 155 µm (0.93 MΩ), which gives A1 from 20.0 to 26.2 over the codes at tt.
+
+**End capacitance doubled.** The kit's res_high_po symbol writes `m=1` beside `mult=1`, and with several legs this doubled the end capacitance in the netlist. The frontend's resistor legs use their own format line without `m`.
+
+**Weak nfet switches at ss_cold.** The DAC's steering switches did not fully divert the units at ss_cold with 1.8 V devices of standard threshold. They are lvt devices.
+
+## Benches
+
+**Flag pulse skipped by the time step.** The controller's latch in the function bench clears `zc` through `blank` within about 1.5 ns, so the flag is a short pulse. With a 2 ns step limit ngspice stepped over the pulse and found the latch flipped without a flag edge, so no cycle counted. The function bench runs Gear at a 0.25 ns step limit, which resolves the pulse to its full swing.
+
+**Threshold sweeps too slow for CI.** Two DC sweeps of 441 points for each of 32 codes took about 8 minutes a run. The threshold is now found by bisection on the converter output with 13 operating points, and mismatch samples measure only the codes that their rows need.
+
+## Budget misses that fail no row
+
+These miss a figure of the plan's budgets but no row of the specification, so they are kept here rather than in the pending list.
+
+- The DAC draws 2.48 µA at tt against 2.0 µA planned, because the 10 park units stay on their own path while the stage senses.
+- `d1` carries more than 40 fF above code 13 (34 to 46.5 fF over the codes at tt), so τ1 is larger at high codes than planned. The ramp delay, measured at the trimmed code, is 47.6 ns at tt.
+- Stage 2 draws 1.10 µA with `zc` high against 1.0 µA planned.
+- Stage 2's pair has σ of about 7.85 mV against the 5 mV of the first sizing; the 30-sample untrimmed σ of the whole detector is 0.85 mV against the 1.2 mV budget.
