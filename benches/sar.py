@@ -39,12 +39,12 @@ abridgein [clock reset_n start zc {settle}] [dclock dreset dstart dzc ds3 ds2 ds
 asar [dclock dreset dstart dzc ds3 ds2 ds1 ds0] [dt4 dt3 dt2 dt1 dt0 ddone dfail] sarlogic
 abridgeout [dt4 dt3 dt2 dt1 dt0 ddone dfail] [vt4src vt3src vt2src vt1src vt0src donesrc failsrc] fromlogic
 """
-    saved = [f"v(vt{bit}src)" for bit in (4, 3, 2, 1, 0)] + ["v(donesrc)", "v(failsrc)", "v(zc)"]
+    saved = [f"v(vt{bit}src)" for bit in (4, 3, 2, 1, 0)] + ["v(donesrc)", "v(failsrc)", "v(zc)", "v(sw)"]
     times, signals = simulate.transient(corner, "sar", body, STOP, saved, STEP)
     if signals[5][-1] < vdd / 2:
         raise measure.MeasureError("the search did not finish")
     code = sum(1 << bit for bit, wave in zip((4, 3, 2, 1, 0), signals[:5]) if wave[-1] > vdd / 2)
-    return code, int(signals[6][-1] > vdd / 2)
+    return code, int(signals[6][-1] > vdd / 2), (min(signals[8]), max(signals[8]))
 
 
 def sweep(corner):
@@ -59,12 +59,14 @@ def sweep(corner):
 
 def main():
     corner = simulate.Corner()
-    found, failed = search(corner)
+    found, failed, (lowest, highest) = search(corner)
     swept, untrimmed = sweep(corner)
     print(f"code_sar = {found}")
     print(f"code_sweep = {swept}")
     print(f"trim_fail = {failed}")
     print(f"vth_untrimmed_mv = {untrimmed:.4f}")
+    print(f"sw_min_v = {lowest:.5f}")
+    print(f"sw_max_v = {highest:.5f}")
     print(f"code_error_lsb = {abs(found - swept)}")
 
 

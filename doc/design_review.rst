@@ -28,7 +28,7 @@ The plan was reviewed before any circuit was designed. The table keeps each find
      - a current source in place of the inductor drives ``sw`` where no converter does
      - serious
      - inductor, kit high-side pfet with dead time, slope from the measured on-resistance
-     - every bench prints lowest and highest ``sw``; the ramp bench prints its slope
+     - every bench on the power stage prints lowest and highest ``sw`` (the startup bench holds the bias alone); the ramp bench prints its slope
      - passes: slope 19.4 to 19.6 mV/µs. The function bench shows ``sw`` at up to 2.41 V after a switch-off with reverse current, which is open under DR5
    * - DR4
      - one-branch injection gives unequal steps and a short cold range

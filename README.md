@@ -13,7 +13,7 @@ trim[4:0] ─────────────────────► tri
 
 ## Results
 
-All figures come from the schematic (xschem netlists with junction areas and estimated wire loads) in ngspice 45, from `signoff sim signoff/bunzcd.toml BENCH --corner C` runs of 2026-12-22 on this tree. Each figure is the worst over the runs that its row makes at that corner: four temperature and supply points for `threshold_trimmed`, 30 mismatch samples where the row asks for them. Nothing has been drawn or extracted yet.
+All figures come from the schematic (xschem netlists with junction areas and estimated wire loads) in ngspice 45, from `signoff sim signoff/bunzcd.toml BENCH --corner C` runs of 2026-12-22, and the whole `signoff run signoff/bunzcd.toml` that `.ci/run` makes gave the same worst figures (SIGNOFF OPEN, 9 minutes on 8 cores). Each figure is the worst over the runs that its row makes at that corner: four temperature and supply points for `threshold_trimmed`, 30 mismatch samples where the row asks for them. Nothing has been drawn or extracted yet.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
