@@ -58,8 +58,7 @@ def case(corner, code, vth_mv, ron, name, overdrive_mv):
 
 def main():
     corner = simulate.Corner()
-    code = simulate.trim_code(corner)
-    vth_mv, ron, _ = simulate.threshold_at(corner, code)
+    code, vth_mv, ron, _ = simulate.threshold_at(corner)
     results = {name: case(corner, code, vth_mv, ron, name, overdrive) for name, overdrive in CASES.items()}
 
     above = results["above5"]

@@ -14,8 +14,7 @@ RELEASE = 150e-9
 
 def main():
     corner = simulate.Corner()
-    code = simulate.trim_code(corner)
-    vth_mv, ron, gain = simulate.threshold_at(corner, code)
+    code, vth_mv, ron, gain = simulate.threshold_at(corner)
     vdd = corner.vdd
 
     # peak current from the high side's on time, slope from the measured on-resistance

@@ -2,7 +2,6 @@
 """Trim search bench: trim_sar in Icarus drives the transistors with the input shorted, then the full sweep."""
 
 import subprocess
-import sys
 
 import measure
 import simulate
@@ -52,8 +51,8 @@ def sweep(corner):
                       simulate.switch_on_dc(), ".control", "set num_threads=1",
                       *simulate.trim_lines(corner.temp, corner.vdd),
                       *simulate.threshold_lines(0b01101, corner.vdd, "vth"), ".endc", ".end"]) + "\n"
-    values = measure.figures(simulate.run(corner, "sweep", text), [f"flag{code}" for code in range(32)] + ["vth"])
-    code = measure.trim_code([values[f"flag{code}"] > corner.vdd / 2 for code in range(32)])
+    values = measure.figures(simulate.run(corner, "sweep", text), simulate.FLAGS + ["vth"])
+    code = simulate.swept_code(values, corner.vdd)
     return (0 if code is None else code), values["vth"]
 
 
@@ -71,8 +70,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, subprocess.CalledProcessError) as error:
-        print(f"sar: {error}", file=sys.stderr)
-        sys.exit(1)
+    simulate.main(main, "sar")

@@ -10,13 +10,13 @@ import measure
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
-# Kit cells that the benches place around the detector
-KIT_CELLS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2",
-             "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__nand3_1"]
-
 FAILURES = re.compile(r"^(error|.*\berror:|.*simulation\(s\) aborted|.*timestep too small|.*singular matrix"
                       r"|.*no such vector|.*measure .* failed|.*could not find)", re.IGNORECASE)
 
+
+TRIM_TEMP = 27.0
+TRIM_VDD = 1.8
+FLAGS = [f"flag{code}" for code in range(32)]
 
 # Halvings of the -0.12 V to 0.12 V output range: 30 uV of output, about 6 uV of drop
 BISECTIONS = 13
@@ -168,26 +168,28 @@ def threshold_lines(code, vdd, label, table=None):
     return lines
 
 
-def trim_code(corner):
-    """Full sweep at 27 C and 1.8 V; the highest code whose flag is low, or 0 when none is."""
-    text = "\n".join(["* bunzcd trim sweep", preamble(corner), detector(), switch_on_dc(), ".control",
-                      "set num_threads=1", *trim_lines(27.0, 1.8), ".endc", ".end"]) + "\n"
-    values = measure.figures(run(corner, "trim", text), [f"flag{code}" for code in range(32)])
-    code = measure.trim_code([values[f"flag{code}"] > 0.9 for code in range(32)])
-    return 0 if code is None else code
+def trimmed_lines(corner):
+    """Control lines: trim by the full sweep at 27 C and 1.8 V, then move to the corner with that code set."""
+    return [*trim_lines(TRIM_TEMP, TRIM_VDD), f"option temp={corner.temp}", set_supply(corner.vdd),
+            *trimmed_code_lines(corner.vdd)]
 
 
-def threshold_at(corner, code):
-    """DC threshold (mV), on-resistance (ohm) and stage 1 gain at the corner, at one code."""
+def swept_code(values, vdd):
+    """The code that the sweep's flags give, or None when every flag is high."""
+    return measure.trim_code([values[name] > vdd / 2 for name in FLAGS])
+
+
+def threshold_at(corner):
+    """Trimmed code, DC threshold (mV), on-resistance (ohm) and stage 1 gain at the corner, from one deck."""
     text = "\n".join([
-        "* bunzcd threshold and on-resistance", preamble(corner), detector(code), switch_on_dc(), ".control",
-        "set num_threads=1", f"option temp={corner.temp}", set_supply(corner.vdd),
+        "* bunzcd trim, threshold and on-resistance", preamble(corner), detector(), switch_on_dc(), ".control",
+        "set num_threads=1", *trimmed_lines(corner),
         "op", "let ron = v(rondrain) / 10m", 'echo "ron = $&ron"',
         *threshold_lines(None, corner.vdd, "vth", "gain.txt"), ".endc", ".end"]) + "\n"
-    values = measure.figures(run(corner, "dc", text), ["ron", "vth"])
+    values = measure.figures(run(corner, "dc", text), ["tcode", "ron", "vth"])
     _, (sense, stage1) = measure.table(corner.folder / "gain.txt", 2)
     gain = (stage1[-1] - stage1[0]) / (sense[-1] - sense[0])
-    return values["vth"], values["ron"], gain
+    return int(values["tcode"]), values["vth"], values["ron"], gain
 
 
 def pwl(points):
@@ -230,9 +232,9 @@ def transient(corner, name, body, stop, saved, step=1e-9):
 
 
 def main(body, name):
-    """Run a bench's main; a measurement that can't be made exits non-zero with its reason."""
+    """Run a bench's main; a measurement or tool that fails exits non-zero with its reason."""
     try:
         body()
-    except measure.MeasureError as error:
+    except (measure.MeasureError, subprocess.CalledProcessError) as error:
         print(f"{name}: {error}", file=sys.stderr)
         sys.exit(1)

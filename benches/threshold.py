@@ -5,13 +5,9 @@ One deck a run, so that a mismatch sample keeps the same devices through trim an
 without a seed (the corner's temperature and supply points) measures the threshold at all 32 codes for
 the step sizes; a mismatch sample measures it at the trimmed code, the untrimmed code and the two ends."""
 
-import sys
-
 import measure
 import simulate
 
-TRIM_TEMP = 27.0
-TRIM_VDD = 1.8
 CODES = range(32)
 NOMINAL = 0b01101
 
@@ -20,9 +16,7 @@ def deck(corner, every_code):
     codes = CODES if every_code else (0, NOMINAL, 31)
     lines = ["* bunzcd threshold: code sweep with the input shorted, then thresholds at the corner",
              simulate.preamble(corner), simulate.detector(), simulate.switch_on_dc(), ".control", "set num_threads=1"]
-    lines += simulate.trim_lines(TRIM_TEMP, TRIM_VDD, CODES)
-    lines += [f"option temp={corner.temp}", simulate.set_supply(corner.vdd)]
-    lines += simulate.trimmed_code_lines(corner.vdd)
+    lines += simulate.trimmed_lines(corner)
     lines += simulate.threshold_lines(None, corner.vdd, "vthtrim")
     for code in codes:
         lines += simulate.threshold_lines(code, corner.vdd, f"vth{code}")
@@ -36,12 +30,10 @@ def main():
     every_code = not corner.seed
     text, codes = deck(corner, every_code)
     log = simulate.run(corner, "threshold", text)
-    names = ([f"flag{code}" for code in CODES] + [f"vth{code}" for code in codes]
-             + ["tcode", "tfound", "vthtrim", "sw_min_v", "sw_max_v"])
+    names = simulate.FLAGS + [f"vth{code}" for code in codes] + ["tcode", "tfound", "vthtrim", "sw_min_v", "sw_max_v"]
     values = measure.figures(log, names)
 
-    flags = [values[f"flag{code}"] > TRIM_VDD / 2 for code in CODES]
-    code = measure.trim_code(flags)
+    code = simulate.swept_code(values, simulate.TRIM_VDD)
     if (code or 0) != values["tcode"] or (code is not None) != bool(values["tfound"]):
         raise measure.MeasureError(f"the deck trimmed to {values['tcode']:g}, the flags give {code}")
 
