@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice) build/xschem/frontend.top.spice
 
-.PHONY: all netlists function test pytest signoff clean
+.PHONY: all netlists function test pytest signoff clean layout plot
 
 all: netlists function
 
@@ -18,10 +18,24 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) | build/xschem
 		-o build/xschem -N $*.spice $< >build/xschem/$*.log 2>&1
 	@if grep -q '^\*\*\.subckt\|net[0-9]' $@; then echo "$@: open pin or missing subckt" >&2; exit 1; fi
 
+build/xschem/frontend.spice: xschem/cgstage.sch xschem/trimdac.sch
+
 # The top includes the frontend alone; its leaf cells come from the cell netlists that signoff supplies
 build/xschem/frontend.top.spice: build/xschem/frontend.spice
 	awk '/^\.subckt frontend /,/^\.ends/' $< >$@
 	@grep -q '^\.ends' $@ || { echo "$@: no frontend subcircuit" >&2; exit 1; }
+
+layout: build/layout/frontend.gds
+
+build/layout/frontend.gds: layout/frontend.tcl $(NETLISTS)
+	@mkdir -p build/layout && rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/frontend.tcl >build/layout/frontend.log 2>&1
+	@test -s $@ || { echo "$@: not written, see build/layout/frontend.log" >&2; exit 1; }
+
+plot: doc/frontend.png
+
+doc/frontend.png: build/layout/frontend.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
 
 function: netlists
 	signoff sim signoff/bunzcd.toml function --corner tt

@@ -69,12 +69,3 @@ C {devices/lab_pin.sym} 1300 -230 0 1 {name=l39 lab=leg5}
 C {devices/lab_pin.sym} 1300 -170 0 1 {name=l40 lab=dr}
 C {devices/lab_pin.sym} 1280 -200 0 0 {name=l41 lab=vss}
 T {leg of the gain resistor} 1240 -155 0 0 0.2 0.2 {}
-T {wire estimates} 740 70 0 0 0.2 0.2 {}
-C {devices/capa.sym} 800 200 0 0 {name=C1 m=1 value=4f footprint=1206 device="wire estimate" lvs_ignore=open}
-C {devices/lab_pin.sym} 800 170 0 1 {name=l42 lab=d1}
-C {devices/lab_pin.sym} 800 230 0 1 {name=l43 lab=vss}
-T {4 fF: about 40 um of met1 and met2 on d1} 740 245 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1050 200 0 0 {name=C2 m=1 value=5f footprint=1206 device="wire estimate" lvs_ignore=open}
-C {devices/lab_pin.sym} 1050 170 0 1 {name=l44 lab=dr}
-C {devices/lab_pin.sym} 1050 230 0 1 {name=l45 lab=vss}
-T {5 fF: dr also runs to both gates} 990 245 0 0 0.2 0.2 {}

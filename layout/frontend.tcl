@@ -1,0 +1,370 @@
+# frontend: common-gate stage and trim DAC, drawn with the kit's device generator
+
+drc off
+units microns
+snap internal
+cellname create frontend
+load frontend
+
+# Geometry helpers
+
+proc q {v} {
+    return [expr {round($v * 200.0) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [q [expr {min($x1, $x2)}]] [q [expr {min($y1, $y2)}]] \
+        [q [expr {max($x1, $x2)}]] [q [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc via1at {x y} {
+    rect metal1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2at {x y} {
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc mconat {x y} {
+    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+    rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+# Tap ring on its centre line, as the generator draws its own guard rings
+proc ring {x1 y1 x2 y2 diff cont} {
+    set h 0.085
+    foreach side [list \
+        [list [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y1 + $h}]] \
+        [list [expr {$x1 - $h}] [expr {$y2 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]] \
+        [list [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x1 + $h}] [expr {$y2 + $h}]] \
+        [list [expr {$x2 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]]] {
+        rect locali {*}$side
+    }
+    rect $cont [expr {$x1 + 0.48}] [expr {$y1 - $h}] [expr {$x2 - 0.48}] [expr {$y1 + $h}]
+    rect $cont [expr {$x1 + 0.48}] [expr {$y2 - $h}] [expr {$x2 - 0.48}] [expr {$y2 + $h}]
+    rect $cont [expr {$x1 - $h}] [expr {$y1 + 0.48}] [expr {$x1 + $h}] [expr {$y2 - 0.48}]
+    rect $cont [expr {$x2 - $h}] [expr {$y1 + 0.48}] [expr {$x2 + $h}] [expr {$y2 - 0.48}]
+    foreach side [list \
+        [list [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x1 + 0.48}] [expr {$y1 + $h}]] \
+        [list [expr {$x2 - 0.48}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y1 + $h}]] \
+        [list [expr {$x1 - $h}] [expr {$y2 - $h}] [expr {$x1 + 0.48}] [expr {$y2 + $h}]] \
+        [list [expr {$x2 - 0.48}] [expr {$y2 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]] \
+        [list [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x1 + $h}] [expr {$y1 + 0.48}]] \
+        [list [expr {$x1 - $h}] [expr {$y2 - 0.48}] [expr {$x1 + $h}] [expr {$y2 + $h}]] \
+        [list [expr {$x2 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y1 + 0.48}]] \
+        [list [expr {$x2 - $h}] [expr {$y2 - 0.48}] [expr {$x2 + $h}] [expr {$y2 + $h}]]] {
+        rect $diff {*}$side
+    }
+}
+
+# Place a generator device centred on (cx, cy), or with its ring a margin right of cx;
+# returns the half size of its guard ring and its centre
+proc device {type w l cx cy guard {margin ""}} {
+    box values 0 0 0 0
+    set cell [magic::gencell_create $type sky130 [list w $w l $l nf 1 guard $guard]]
+    select cell $cell
+    set extent [box values]
+    set width [expr {[lindex $extent 2] - [lindex $extent 0]}]
+    set height [expr {[lindex $extent 3] - [lindex $extent 1]}]
+    set hw [expr {$width / 2.0 - 0.265}]
+    set hh [expr {$height / 2.0 - 0.265}]
+    if {$margin ne ""} {
+        set cx [q [expr {$cx + $hw + $margin}]]
+    }
+    move to [q [expr {$cx - $width / 2.0}]] [q [expr {$cy - $height / 2.0}]]
+    select clear
+    return [list $hw $hh $cx]
+}
+
+# Channel: one metal2 bus a net, reached from each pin by a metal3 riser
+
+set nets {vss vdd pbias src4 src3 src2 src1 src0 dr srcpark d1 dump xs xr park park_n \
+    trim4 trim3 trim2 trim1 trim0 trimn4 trimn3 trimn2 trimn1 trimn0}
+set index 0
+foreach net $nets {
+    set level($net) [expr {$index * 0.8}]
+    set busx($net) {}
+    incr index
+}
+
+proc connect {net x y} {
+    global level busx
+    rect metal1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    via1at $x $y
+    via2at $x $y
+    set top $level($net)
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$top + 0.2}]
+    via2at $x $top
+    lappend busx($net) $x
+}
+
+# Wire a MOS device: pins left of, above and right of its ring. An empty body net
+# ties the ring to the source; a dummy shorts every terminal to the source net.
+proc wire {cx cy hw hh w l source gate drain body sx gx dx bx {dummy 0}} {
+    set pad [expr {$l / 2.0}]
+    rect metal1 [expr {$cx - $sx - 0.2}] [expr {$cy - 0.2}] [expr {$cx - $pad - 0.03}] [expr {$cy + 0.2}]
+    connect $source [expr {$cx - $sx}] $cy
+    if {$dummy} {
+        rect metal1 [expr {$cx - $pad - 0.26}] [expr {$cy - $w / 2.0 - 0.44}] \
+            [expr {$cx + $pad + 0.26}] [expr {$cy + $w / 2.0 + 0.44}]
+        mconat [expr {$cx - $hw}] $cy
+        return
+    }
+    rect metal1 [expr {$cx + $pad + 0.03}] [expr {$cy - 0.2}] [expr {$cx + $dx + 0.2}] [expr {$cy + 0.2}]
+    # the generator's lower gate contact alone is under the metal1 area rule
+    rect metal1 [expr {$cx - 0.2}] [expr {$cy - $w / 2.0 - 0.38}] [expr {$cx + 0.2}] [expr {$cy - $w / 2.0 - 0.22}]
+    connect $drain [expr {$cx + $dx}] $cy
+    rect metal1 [expr {$cx + $gx - 0.2}] [expr {$cy + $w / 2.0 + 0.22}] \
+        [expr {$cx + $gx + 0.2}] [expr {$cy + $hh + 0.65}]
+    connect $gate [expr {$cx + $gx}] [expr {$cy + $hh + 0.45}]
+    if {$body eq ""} {
+        mconat [expr {$cx - $hw}] $cy
+    } else {
+        rect metal1 [expr {$cx - $bx - 0.2}] [expr {$cy - 0.8}] [expr {$cx - $hw + 0.145}] [expr {$cy - 0.4}]
+        mconat [expr {$cx - $hw}] [expr {$cy - 0.6}]
+        connect $body [expr {$cx - $bx}] [expr {$cy - 0.6}]
+    }
+}
+
+# DAC array: one column of 57 units between dummy rows, dummy columns at both sides.
+# A unit is two W=0.42 L=18 pfets that share the middle diffusion.
+
+set pitch 1.72
+set rows 59
+set y0 [expr {10.0 - 29 * $pitch}]
+set xl 10.0
+set xlv [expr {$xl + 9.86}]
+set xa [expr {$xlv + 9.76}]
+set xb [expr {$xa + 18.29}]
+set tracks {pbias src4 src3 src2 src1 src0 dr srcpark vdd}
+set index 0
+foreach net $tracks {
+    set xt($net) [expr {$xb + 9.86 + 0.8 * $index}]
+    incr index
+}
+set xr [expr {$xt(vdd) + 9.86}]
+
+# Unit groups by offset from the centre row, each centred on it
+set role(0) src0
+foreach o {2} { set role($o) src1; set role(-$o) src1 }
+foreach o {3 4} { set role($o) src2; set role(-$o) src2 }
+foreach o {5 6 7 8} { set role($o) src3; set role(-$o) src3 }
+foreach o {9 10 11 12 13 14 15 16} { set role($o) src4; set role(-$o) src4 }
+foreach o {17 19 21 23 25} { set role($o) dr; set role(-$o) dr }
+foreach o {18 20 22 24 26} { set role($o) srcpark; set role(-$o) srcpark }
+foreach o {28 -27 -1} { set role($o) dr }
+foreach o {-28 27 1} { set role($o) dummy }
+
+foreach net $tracks {
+    set low($net) 1e9
+    set high($net) -1e9
+}
+
+# Tap stripes across the array, symmetric about the centre row, keep every
+# p-diffusion within the 15 um latch-up distance of an n-tap
+set stripes {8 22 37 51}
+proc rowy {r} {
+    global y0 pitch stripes
+    set shift 0
+    foreach b $stripes {
+        if {$r >= $b} { incr shift }
+    }
+    return [expr {$y0 + $r * $pitch + $shift * 1.0}]
+}
+
+for {set r 0} {$r < $rows} {incr r} {
+    set y [rowy $r]
+
+    # side dummies
+    foreach cx [list $xl $xr] {
+        device sky130_fd_pr__pfet_01v8 0.42 18 $cx $y 0
+        rect metal1 [expr {$cx - 9.26}] [expr {$y - 0.645}] [expr {$cx + 9.26}] [expr {$y + 0.645}]
+    }
+    rect metal1 [expr {$xl + 9.0}] [expr {$y - 0.21}] [expr {$xlv + 0.2}] [expr {$y + 0.21}]
+    via1at $xlv $y
+    rect metal1 [expr {$xt(vdd) - 0.2}] [expr {$y - 0.21}] [expr {$xr - 9.0}] [expr {$y + 0.21}]
+    via1at $xt(vdd) $y
+
+    # unit
+    device sky130_fd_pr__pfet_01v8 0.42 18 $xa $y 0
+    device sky130_fd_pr__pfet_01v8 0.42 18 $xb $y 0
+    rect metal1 [expr {$xlv - 0.2}] [expr {$y - 0.21}] [expr {$xa - 9.03}] [expr {$y + 0.21}]
+    set o [expr {$r - 29}]
+    if {$r == 0 || $r == $rows - 1 || $role($o) eq "dummy"} {
+        rect metal1 [expr {$xa - 9.26}] [expr {$y - 0.645}] [expr {$xb + 9.26}] [expr {$y + 0.645}]
+        continue
+    }
+    set net $role($o)
+    rect metal1 [expr {$xa + 8.9}] [expr {$y + 0.415}] [expr {$xb - 8.9}] [expr {$y + 0.645}]
+    rect metal1 [expr {$xb + 8.9}] [expr {$y + 0.415}] [expr {$xt(pbias) + 0.2}] [expr {$y + 0.745}]
+    via1at $xt(pbias) [expr {$y + 0.58}]
+    rect metal1 [expr {$xb + 9.03}] [expr {$y - 0.21}] [expr {$xt($net) + 0.2}] [expr {$y + 0.21}]
+    via1at $xt($net) $y
+    foreach name [list pbias $net] {
+        set low($name) [expr {min($low($name), $y)}]
+        set high($name) [expr {max($high($name), $y + 0.58)}]
+    }
+}
+
+# Well, tap ring and tracks
+set rx1 [expr {$xl - 10.0}]
+set rx2 [expr {$xr + 10.0}]
+set ry1 [expr {$y0 - 1.4}]
+set ry2 [expr {[rowy [expr {$rows - 1}]] + 1.4}]
+rect nwell [expr {$rx1 - 0.265}] [expr {$ry1 - 0.265}] [expr {$rx2 + 0.265}] [expr {$ry2 + 0.265}]
+ring $rx1 $ry1 $rx2 $ry2 nsubdiff nsubdiffcont
+foreach b $stripes {
+    set y [expr {([rowy [expr {$b - 1}]] + [rowy $b]) / 2.0}]
+    rect locali $rx1 [expr {$y - 0.085}] $rx2 [expr {$y + 0.085}]
+    rect nsubdiffcont [expr {$rx1 + 0.48}] [expr {$y - 0.085}] [expr {$rx2 - 0.48}] [expr {$y + 0.085}]
+}
+set xjoin [expr {$rx2 + 1.3}]
+
+foreach x [list $xlv $xt(vdd)] {
+    rect metal2 [expr {$x - 0.2}] [expr {$ry1 - 0.2}] [expr {$x + 0.2}] [expr {$ry2 + 0.2}]
+    foreach y [list $ry1 $ry2] {
+        mconat $x $y
+        via1at $x $y
+    }
+    via2at $x $level(vdd)
+}
+rect metal3 [expr {$xlv - 0.2}] [expr {$level(vdd) - 0.2}] [expr {$xjoin + 0.2}] [expr {$level(vdd) + 0.2}]
+via2at $xjoin $level(vdd)
+lappend busx(vdd) $xjoin
+
+foreach net [lrange $tracks 0 end-1] {
+    set x $xt($net)
+    set bottom [expr {min($low($net), $level($net))}]
+    set top [expr {max($high($net), $level($net))}]
+    rect metal2 [expr {$x - 0.2}] [expr {$bottom - 0.3}] [expr {$x + 0.2}] [expr {$top + 0.3}]
+    via2at $x $level($net)
+    rect metal3 [expr {$x - 0.2}] [expr {$level($net) - 0.2}] [expr {$xjoin + 0.2}] [expr {$level($net) + 0.2}]
+    via2at $xjoin $level($net)
+    lappend busx($net) $xjoin
+}
+
+# Steering switches, dump and switch drive in one row below the channel
+
+set cursor [expr {$xjoin + 1.5}]
+set row -4.0
+set pmos sky130_fd_pr__pfet_01v8
+set nmos sky130_fd_pr__nfet_01v8
+set lvt sky130_fd_pr__nfet_01v8_lvt
+set switches {}
+foreach k {4 3 2 1 0} {
+    lappend switches [list $pmos 0.84 0.15 vdd trim$k trimn$k "" $row]
+}
+lappend switches [list $pmos 0.84 0.15 vdd park park_n "" $row]
+foreach k {4 3 2 1 0} {
+    lappend switches [list $nmos 0.42 0.15 vss trim$k trimn$k "" $row]
+}
+lappend switches [list $nmos 0.42 0.15 vss park park_n "" $row]
+foreach k {4 3 2 1 0} {
+    lappend switches [list $lvt 0.42 0.15 dump trimn$k src$k vss $row]
+}
+lappend switches [list $lvt 0.42 0.15 dump park_n srcpark vss $row]
+lappend switches [list $nmos 8 2 vss dump dump "" -7.0]
+foreach k {4 3 2 1 0} {
+    lappend switches [list $lvt 0.42 0.15 d1 trim$k src$k vss $row]
+}
+lappend switches [list $lvt 0.42 0.15 dr park srcpark vss $row]
+
+foreach item $switches {
+    lassign $item type w l source gate drain body cy
+    lassign [device $type $w $l $cursor $cy 1 1.35] hw hh cx
+    wire $cx $cy $hw $hh $w $l $source $gate $drain $body \
+        [expr {$hw + 0.45}] 0 [expr {$hw + 0.45}] [expr {$hw + 1.15}]
+    set cursor [expr {$cx + $hw + 0.95}]
+}
+
+# Stage 1 pair: dummy, M1, M2, M2, M1, dummy, each finger W=8 L=2
+set cursor [expr {$cursor + 1.0}]
+foreach finger {dummy m1 m2 m2 m1 dummy} {
+    lassign [device $nmos 8 2 $cursor -7.0 1 1.35] hw hh cx
+    set offsets [list [expr {$hw + 0.45}] 0 [expr {$hw + 0.45}] [expr {$hw + 1.15}]]
+    switch $finger {
+        dummy { wire $cx -7.0 $hw $hh 8 2 vss "" "" "" {*}$offsets 1 }
+        m1 { wire $cx -7.0 $hw $hh 8 2 xs dr d1 vss {*}$offsets }
+        m2 { wire $cx -7.0 $hw $hh 8 2 xr dr dr vss {*}$offsets }
+    }
+    set cursor [expr {$cx + $hw + 0.95}]
+}
+
+# Loads: three ML1 and three ML2 on a 3 x 3 Latin square with three dummies, so
+# every set has its centroid at the middle; rows are staggered so that no two risers meet
+set loadpitch 15.3
+set loadx [expr {$cursor + 1.0}]
+set square {{ml1 dummy ml2} {ml2 ml1 dummy} {dummy ml2 ml1}}
+set first 1
+for {set r 0} {$r < 3} {incr r} {
+    set cy [expr {-4.0 - 4.19 * $r}]
+    for {set c 0} {$c < 3} {incr c} {
+        set cx [expr {$loadx + 7.2 + $c * $loadpitch}]
+        lassign [device $pmos 2 8 $cx $cy 1] hw hh
+        set offsets [list [expr {$hw + 0.45 + 1.4 * $r}] [expr {0.7 * $r}] [expr {$hw + 0.45 + 0.7 * $r}] 0]
+        switch [lindex $square $r $c] {
+            dummy { wire $cx $cy $hw $hh 2 8 vdd "" "" "" {*}$offsets 1 }
+            ml1 { wire $cx $cy $hw $hh 2 8 vdd pbias d1 "" {*}$offsets }
+            ml2 { wire $cx $cy $hw $hh 2 8 vdd pbias dr "" {*}$offsets }
+        }
+    }
+}
+rect nwell [expr {$loadx + 7.2 - 5.0 - 3.6}] [expr {-4.0 - 2.1 - 2 * 4.19}] \
+    [expr {$loadx + 7.2 + 2 * $loadpitch + 5.0 + 1.9}] [expr {-4.0 + 2.1}]
+set cursor [expr {$loadx + 7.2 + 2 * $loadpitch + 5.0 + 1.9 + 2.5}]
+
+# Gain resistor: six legs side by side, joined in series from d1 to dr
+set legpitch 0.83
+set top -2.5
+set cy [expr {$top - 79.55}]
+set x0 [expr {$cursor + 0.5}]
+box values [q [expr {$x0 - 0.175}]] [q [expr {$cy - 79.58}]] [q [expr {$x0 - 0.175}]] [q [expr {$cy - 79.58}]]
+set cell [magic::gencell_create sky130_fd_pr__res_high_po_0p35 sky130 {w 0.35 l 155 nx 6 guard 0}]
+select cell $cell
+set extent [box values]
+set width [expr {[lindex $extent 2] - [lindex $extent 0]}]
+set height [expr {[lindex $extent 3] - [lindex $extent 1]}]
+set cx [expr {$x0 + 2.5 * $legpitch}]
+move to [q [expr {$cx - $width / 2.0}]] [q [expr {$cy - $height / 2.0}]]
+select clear
+for {set j 0} {$j < 5} {incr j} {
+    set left [expr {$x0 + $j * $legpitch - 0.125}]
+    set right [expr {$x0 + ($j + 1) * $legpitch + 0.125}]
+    if {$j % 2 == 0} {
+        rect metal1 $left [expr {$cy - 79.55}] $right [expr {$cy - 77.445}]
+    } else {
+        rect metal1 $left [expr {$cy + 77.445}] $right [expr {$cy + 79.55}]
+    }
+}
+foreach j {0 5} net {d1 dr} {
+    set x [expr {$x0 + $j * $legpitch}]
+    rect metal1 [expr {$x - 0.2}] [expr {$top - 0.3}] [expr {$x + 0.2}] [expr {$top + 0.65}]
+    connect $net $x [expr {$top + 0.45}]
+}
+
+# Buses and ports
+foreach net $nets {
+    if {[llength $busx($net)] == 0} continue
+    set left [expr {[tcl::mathfunc::min {*}$busx($net)] - 0.3}]
+    set right [expr {[tcl::mathfunc::max {*}$busx($net)] + 0.3}]
+    rect metal2 $left [expr {$level($net) - 0.2}] $right [expr {$level($net) + 0.2}]
+    set start($net) $left
+}
+set ports {vdd vdd vss vss pbias pbias xs xs xr xr trim4 trim[4] trim3 trim[3] trim2 trim[2] \
+    trim1 trim[1] trim0 trim[0] park park d1 d1 dr dr}
+foreach {net name} $ports {
+    set x [expr {[lindex [lsort -real $busx($net)] end] + 0.3}]
+    box values [q [expr {$x - 0.3}]] [q [expr {$level($net) - 0.2}]] [q $x] [q [expr {$level($net) + 0.2}]]
+    label $name FreeSans 0.2um 0 0 0 c metal2
+    port make
+}
+
+select top cell
+file mkdir build/layout
+gds write build/layout/frontend.gds
+quit -noprompt
