@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice) build/xschem/frontend.top.spice
 
-.PHONY: all netlists function test pytest signoff clean layout plot
+.PHONY: all netlists function test pytest signoff crossings clean layout plot
 
 all: netlists function
 
@@ -50,6 +50,11 @@ signoff: netlists | build
 		signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
 		tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)'; \
 	done
+
+# Crossings that the locked corners leave out, run outside CI; rewrites doc/crossings.md
+CROSSINGS_OUT ?= build/crossings
+crossings: netlists | build
+	python3 benches/crossings.py --out $(CROSSINGS_OUT)
 
 build build/xschem:
 	mkdir -p $@

@@ -58,17 +58,9 @@ def average(times, values, start, stop):
     if not times[0] <= start < stop <= times[-1]:
         raise MeasureError(f"window {start} to {stop} lies outside {times[0]} to {times[-1]}")
 
-    def at(moment):
-        for index in range(1, len(times)):
-            if times[index] >= moment:
-                span = times[index] - times[index - 1]
-                share = 0.0 if span == 0 else (moment - times[index - 1]) / span
-                return values[index - 1] + share * (values[index] - values[index - 1])
-        return values[-1]
-
-    points = [(start, at(start))]
+    points = [(start, value_at(times, values, start))]
     points += [(t, v) for t, v in zip(times, values) if start < t < stop]
-    points.append((stop, at(stop)))
+    points.append((stop, value_at(times, values, stop)))
     area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
     return area / (stop - start)
 
@@ -116,6 +108,27 @@ def steps_lsb(thresholds):
 def trim_cover(at_lowest_code, at_highest_code):
     """Margin by which zero lies between the thresholds at the two end codes; negative when outside."""
     return min(at_lowest_code, -at_highest_code)
+
+
+def value_at(times, values, moment):
+    """The waveform's value at one moment inside the record, interpolated linearly."""
+    _check(times, values)
+    if not times[0] <= moment <= times[-1]:
+        raise MeasureError(f"{moment} lies outside {times[0]} to {times[-1]}")
+    for index in range(1, len(times)):
+        if times[index] >= moment:
+            span = times[index] - times[index - 1]
+            share = 1.0 if span == 0 else (moment - times[index - 1]) / span
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    return values[-1]
+
+
+def worst_shift(reference, levels):
+    """The shift from reference with the largest magnitude, signed."""
+    for value in (reference, *levels):
+        if not isinstance(value, (int, float)) or math.isnan(value) or math.isinf(value):
+            raise MeasureError(f"not a finite number: {value!r}")
+    return worst([level - reference for level in levels])
 
 
 def worst(values, key=abs):

@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Ramp bench: the drop rises from its forward peak through the trimmed threshold at 20 mV/us."""
 
+import argparse
+
 import measure
 import simulate
 
@@ -13,8 +15,11 @@ RELEASE = 150e-9
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--code", type=int, choices=range(32), help="this trim code in place of the trimmed one")
+    forced = parser.parse_args().code
     corner = simulate.Corner()
-    code, vth_mv, ron, gain = simulate.threshold_at(corner)
+    code, vth_mv, ron, gain = simulate.threshold_at(corner, forced)
     vdd = corner.vdd
 
     # peak current from the high side's on time, slope from the measured on-resistance
@@ -33,7 +38,16 @@ def main():
 
     released = measure.crossing(times, blank, vdd / 2, "fall", START)
     crossed = measure.crossing(times, sense, vth_mv * 1e-3, "rise", released)
-    flagged = measure.crossing(times, flag, vdd / 2, "rise", released)
+    if forced is None:
+        flagged = measure.crossing(times, flag, vdd / 2, "rise", released)
+    else:
+        # A forced code need not put the parked stage on the forward side, so zc may pulse at release.
+        # The pulses are counted, and the delay is taken from the crossing with zc low there.
+        if measure.value_at(times, flag, crossed) > vdd / 2:
+            raise measure.MeasureError("zc is high when the drop crosses the threshold")
+        flagged = measure.crossing(times, flag, vdd / 2, "rise", crossed)
+        pulses = [moment for moment in measure.crossings(times, flag, vdd / 2, "rise", released) if moment < crossed]
+        print(f"release_pulses = {len(pulses)}")
     before = [(t, v) for t, v in zip(times, sense) if crossed - 300e-9 <= t <= crossed - 50e-9]
     slope = (before[-1][1] - before[0][1]) / (before[-1][0] - before[0][0])
 

@@ -179,11 +179,18 @@ def swept_code(values, vdd):
     return measure.trim_code([values[name] > vdd / 2 for name in FLAGS])
 
 
-def threshold_at(corner):
-    """Trimmed code, DC threshold (mV), on-resistance (ohm) and stage 1 gain at the corner, from one deck."""
+def threshold_at(corner, forced=None):
+    """Trimmed code, DC threshold (mV), on-resistance (ohm) and stage 1 gain at the corner, from one deck.
+
+    forced, a code, takes the place of the trim sweep."""
+    if forced is None:
+        setting = trimmed_lines(corner)
+    else:
+        setting = [f"option temp={corner.temp}", set_supply(corner.vdd), f'echo "tcode = {forced}"']
     text = "\n".join([
-        "* bunzcd trim, threshold and on-resistance", preamble(corner), detector(), switch_on_dc(), ".control",
-        "set num_threads=1", *trimmed_lines(corner),
+        "* bunzcd trim, threshold and on-resistance", preamble(corner), detector(0b01101 if forced is None else forced),
+        switch_on_dc(),
+        ".control", "set num_threads=1", *setting,
         "op", "let ron = v(rondrain) / 10m", 'echo "ron = $&ron"',
         *threshold_lines(None, corner.vdd, "vth", "gain.txt"), ".endc", ".end"]) + "\n"
     values = measure.figures(run(corner, "dc", text), ["tcode", "ron", "vth"])

@@ -183,3 +183,40 @@ def test_mismatched_lengths_fail():
 def test_nan_fails():
     with pytest.raises(measure.MeasureError):
         measure.crossing([0, 1, 2], [0, float("nan"), 2], 0.5)
+
+
+# ripple
+
+def test_value_at_a_moment_of_a_ramp():
+    times = ramp(0.0, 4e-6, 401)
+    values = [-3e-3 + 2e3 * t for t in times]  # 2 mV/us from -3 mV
+    assert measure.value_at(times, values, 1.5e-6) == pytest.approx(0.0, abs=1e-9)
+    assert measure.value_at(times, values, 2.505e-6) == pytest.approx(2.01e-3, rel=1e-6)
+
+
+def test_value_outside_the_record_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.value_at([0, 1, 2], [0, 1, 2], 2.5)
+
+
+def test_value_of_a_garbled_record_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.value_at([0, 2, 1], [0, 1, 2], 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.value_at([0, 1, 2], [0, float("inf"), 2], 0.5)
+
+
+def test_worst_shift_keeps_its_sign_in_both_orders():
+    assert measure.worst_shift(0.4, [0.5, -0.3, 0.9]) == pytest.approx(-0.7)
+    assert measure.worst_shift(0.4, [0.9, -0.3, 0.5]) == pytest.approx(-0.7)
+    assert measure.worst_shift(0.4, [1.6, -0.3]) == pytest.approx(1.2)
+    assert measure.worst_shift(0.4, [-0.3, 1.6]) == pytest.approx(1.2)
+
+
+def test_worst_shift_without_levels_or_with_nan_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.worst_shift(0.4, [])
+    with pytest.raises(measure.MeasureError):
+        measure.worst_shift(float("nan"), [0.5])
+    with pytest.raises(measure.MeasureError):
+        measure.worst_shift(0.4, [0.5, None])
