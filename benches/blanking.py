@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""Blanking bench: 2 us at the supply, body-diode conduction, then release above and below the threshold."""
+"""Blanking bench: body-diode swings of sw in both directions, then release above and below the threshold."""
+
+import sys
 
 import measure
 import simulate
@@ -10,69 +12,244 @@ DEAD = 20e-9
 SETTLE = 300e-9  # current brought to its target while the switch is on and blanked
 RELEASE = HIGH_STOP + DEAD + 460e-9
 WINDOW = 1e-6
-FORWARD = 1e-3  # inductor current when the high side opens, so the body diode conducts
+FORWARD = 1e-3  # inductor current when the high side opens, so the low side's body diode conducts
+REVERSE = -3e-3  # current into vin when the high side opens, so its own body diode carries sw above vdd
 DIODE = 0.65
 CASES = {"above5": 5.0, "below1": -1.0, "below5": -5.0}
 
-# T-switch, transmission gate and clamp: every pair of terminals of a device
-SWITCH_NODES = ["sw", "swgnd", "xdut.xs", "xdut.xr", "xdut.xblanking.tee", "xdut.xblanking.on", "xdut.xblanking.off"]
-TERMINALS = [("sw", "xdut.xblanking.on"), ("sw", "xdut.xblanking.tee"), ("xdut.xblanking.on", "xdut.xblanking.tee"),
-             ("xdut.xblanking.tee", "xdut.xblanking.off"), ("xdut.xblanking.tee", "swgnd"),
-             ("xdut.xs", "xdut.xblanking.tee"), ("xdut.xs", "xdut.xblanking.on"), ("xdut.xs", "xdut.xblanking.off"),
-             ("xdut.xs", "xdut.xr"), ("xdut.xr", "xdut.xblanking.off")]
+# Earliest release: blank's source falls 0.5 ns after ls_on's, which puts the pins 0.6 to 1.0 ns apart
+EARLY = 0.5e-9
+
+PATH = ["xdut", "xblanking"]
+MOS = ("nfet", "pfet")
 
 
-def case(corner, code, vth_mv, ron, name, overdrive_mv):
+# netlist reading
+
+def logical_lines(text):
+    """SPICE lines with continuations joined and comments dropped, lower case."""
+    lines = []
+    for raw in text.lower().splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise measure.MeasureError("a continuation line opens the netlist")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuits(*texts):
+    """Every .subckt of the texts: name -> (ports, body lines)."""
+    found, current = {}, None
+    for text in texts:
+        for line in logical_lines(text):
+            words = line.split()
+            if words[0] == ".subckt":
+                current = words[1]
+                found[current] = ([word for word in words[2:] if "=" not in word], [])
+            elif words[0] == ".ends":
+                current = None
+            elif current is not None:
+                found[current][1].append(line)
+    return found
+
+
+def instance(line):
+    """Name, nodes and model (or subcircuit) of an X line; parameters dropped."""
+    words = [word for word in line.split() if "=" not in word]
+    if len(words) < 3:
+        raise measure.MeasureError(f"not an instance: {line!r}")
+    return words[0], words[1:-1], words[-1]
+
+
+def flatten(circuits, bench_line, path):
+    """The last cell of path, its ports mapped to the bench's node names, and the prefix of its own nodes.
+
+    bench_line is the bench's instance of the first cell in path."""
+    name, nodes, cell = instance(bench_line.lower())
+    if name != path[0]:
+        raise measure.MeasureError(f"the bench line names {name}, not {path[0]}")
+    prefix = ""
+    for depth, step in enumerate(path):
+        if cell not in circuits:
+            raise measure.MeasureError(f"no subcircuit {cell}")
+        ports, body = circuits[cell]
+        if len(ports) != len(nodes):
+            raise measure.MeasureError(f"{step} gives {len(nodes)} nodes to the {len(ports)} ports of {cell}")
+        names = dict(zip(ports, nodes))
+        prefix += step + "."
+        if depth + 1 == len(path):
+            return cell, names, prefix
+        lines = [line for line in body if line.split()[0] == path[depth + 1]]
+        if len(lines) != 1:
+            raise measure.MeasureError(f"{cell} holds {len(lines)} instances named {path[depth + 1]}")
+        _, inner, cell = instance(lines[0])
+        nodes = [global_name(names, prefix, node) for node in inner]
+    raise measure.MeasureError("an empty path")
+
+
+def global_name(ports, prefix, node):
+    """A node of a cell in the bench's terms: its port's outer node, ground, or its hierarchical name."""
+    if node == "0":
+        return node
+    return ports.get(node, prefix + node)
+
+
+def devices(circuits, bench_line, path):
+    """Every MOS device of the cell at path as (name, drain, gate, source, body) in the bench's node names."""
+    cell, ports, prefix = flatten(circuits, bench_line, path)
+    found = []
+    for line in circuits[cell][1]:
+        if not line.startswith(("x", "m")):
+            continue
+        name, nodes, model = instance(line)
+        if not any(kind in model for kind in MOS):
+            continue
+        if len(nodes) != 4:
+            raise measure.MeasureError(f"{name} has {len(nodes)} terminals")
+        found.append((name, *[global_name(ports, prefix, node) for node in nodes]))
+    if not found:
+        raise measure.MeasureError(f"no MOS device in {cell}")
+    return found
+
+
+def gate_excess(terminals, supply):
+    """Largest difference between a device's gate and another of its terminals, less the supply.
+
+    terminals maps each device to (drain, gate, source, body) waveforms; returns (excess, device)."""
+    worst, which = None, None
+    for name, (drain, gate, source, body) in terminals.items():
+        for other in (drain, source, body):
+            if len(other) != len(gate) or not gate:
+                raise measure.MeasureError(f"{name}: waveforms of unequal length")
+            gap = max(abs(g - o) for g, o in zip(gate, other))
+            if worst is None or gap > worst:
+                worst, which = gap, name
+    if worst is None:
+        raise measure.MeasureError("no device to judge")
+    return worst - supply, which
+
+
+def largest_across(terminals):
+    """Largest voltage between any two terminals of any one device."""
+    return max(max(abs(a - b) for a, b in zip(first, second))
+               for waves in terminals.values() for index, first in enumerate(waves) for second in waves[index + 1:])
+
+
+# cases
+
+def case(corner, code, vth_mv, ron, name, release, overdrive_mv=None, en=1, reverse=False, held=False):
+    """One blanked switch-off and turn-on; release is the time at which the blank source falls.
+
+    overdrive_mv puts the drop at release that far above the threshold (None holds the forward current). A reverse case opens the high side
+    with REVERSE flowing into vin and stays blanked."""
     vdd = corner.vdd
     inductance = ron * 1.0 / SLOPE
-    target = (vth_mv + overdrive_mv) * 1e-3  # drop at release
-    current = -target / ron  # forward current is positive
-
-    # vout sets di/dt: up to FORWARD on the high side, down to the target on the low side, then held
-    charging = vdd - FORWARD * inductance / (HIGH_STOP - HIGH_START)
-    falling = ((FORWARD - current) * inductance - DIODE * DEAD) / (DEAD + SETTLE)
     turn_on = HIGH_STOP + DEAD
-    vout = [(0, charging), (HIGH_STOP, charging), (HIGH_STOP + 2e-9, falling),
-            (turn_on + SETTLE, falling), (turn_on + SETTLE + 2e-9, target), (RELEASE + WINDOW, target)]
+    # The stop lies off the 1 ns grid of the edges: a last step of 1e-21 s after a run of whole steps
+    # stopped the simulator at ff_hot.
+    stop = release + WINDOW + 0.3e-9
+    beyond = stop + 1e-6
 
-    body = simulate.detector(code, waves={"vblank": simulate.pwl(simulate.pulse_points(vdd, [0.0, RELEASE]))})
+    # vout sets di/dt: to the opening current on the high side, to the target on the low side, then held
+    if reverse:
+        charging = vdd - REVERSE * inductance / (HIGH_STOP - HIGH_START)
+        vout = [(0, charging), (HIGH_STOP, charging), (HIGH_STOP + 2e-9, 0.0), (beyond, 0.0)]
+    else:
+        current = FORWARD if overdrive_mv is None else -(vth_mv + overdrive_mv) * 1e-3 / ron
+        target = -current * ron
+        charging = vdd - FORWARD * inductance / (HIGH_STOP - HIGH_START)
+        falling = ((FORWARD - current) * inductance - DIODE * DEAD) / (DEAD + SETTLE)
+        vout = [(0, charging), (HIGH_STOP, charging), (HIGH_STOP + 2e-9, falling),
+                (turn_on + SETTLE, falling), (turn_on + SETTLE + 2e-9, target), (beyond, target)]
+
+    # blanked from the operating point on, since sw starts at vout with both switches off
+    blank = [(0.0, vdd), (beyond, vdd)] if held else [(0.0, vdd), (release, vdd), (release + 2e-9, 0.0), (beyond, 0.0)]
+    waves = {"vblank": simulate.pwl(blank)}
+    body = simulate.detector(code, en=en, waves=waves)
+
+    # Trapezoidal integration rings by tens of mV on the logic nodes at each edge, which this figure would count
+    body += "\n.option method=gear\n"
     body += simulate.switching(inductance, vout, [HIGH_START, HIGH_STOP], [turn_on], vdd)
-    saved = ["v(sw)-v(swgnd)", "v(zc)", "v(blank)"] + [f"v({node})" for node in SWITCH_NODES]
-    times, (sense, flag, blank, *nodes) = simulate.transient(corner, name, body, RELEASE + WINDOW, saved)
-    voltages = dict(zip(SWITCH_NODES, nodes))
-    node = voltages["sw"]
+
+    bench_line = next(line for line in body.splitlines() if line.startswith("xdut "))
+    netlists = [open(corner.netlist).read(), (simulate.ROOT / "spice" / "bunzcd.spice").read_text()]
+    listed = devices(subcircuits(*netlists), bench_line, PATH)
+    nodes = sorted({node for _, *terminals in listed for node in terminals})
+    saved = ["v(sw)-v(swgnd)", "v(zc)", "v(blank)", "v(ls_on)"] + [f"v({node})" for node in nodes]
+    times, (sense, flag, blank, driver, *waves_out) = simulate.transient(corner, name, body, stop, saved)
+    voltage = dict(zip(nodes, waves_out))
+    terminals = {device: [voltage[node] for node in (drain, gate, source, bulk)]
+                 for device, drain, gate, source, bulk in listed}
+    excess, worst = gate_excess(terminals, vdd)
+    result = {"sw_min": min(voltage["sw"]), "sw_max": max(voltage["sw"]), "excess": excess, "worst": worst,
+              "across": largest_across(terminals), "drop_mv": None, "resolve_ns": None, "high_ns": 0.0,
+              "delay_ns": None}
+    if held:
+        return result
 
     released = measure.crossing(times, blank, vdd / 2, "fall", HIGH_STOP)
-    at_release = next(v for t, v in zip(times, sense) if t >= released)
+    switched = measure.crossing(times, driver, vdd / 2, "rise", HIGH_STOP)
     window = [(t, f) for t, f in zip(times, flag) if released <= t <= released + WINDOW]
-    high_time = sum(t1 - t0 for (t0, f0), (t1, f1) in zip(window, window[1:]) if f0 > vdd / 2 and f1 > vdd / 2)
     rises = measure.crossings(times, flag, vdd / 2, "rise", released)
-    across = max(max(abs(a - b) for a, b in zip(voltages[first], voltages[second])) for first, second in TERMINALS)
-    return {
-        "drop_mv": at_release * 1e3,
-        "resolve_ns": (rises[0] - released) * 1e9 if rises else None,
-        "high_ns": high_time * 1e9,
-        "sw_min": min(node), "sw_max": max(node), "across": across,
-    }
+    result.update(
+        drop_mv=next(v for t, v in zip(times, sense) if t >= released) * 1e3,
+        resolve_ns=(rises[0] - released) * 1e9 if rises else None,
+        high_ns=sum(t1 - t0 for (t0, f0), (t1, f1) in zip(window, window[1:]) if f0 > vdd / 2 and f1 > vdd / 2) * 1e9,
+        delay_ns=(released - switched) * 1e9)
+    return result
+
+
+def path_resistance(corner):
+    """Sense and replica path resistance (ohm), sensing, with the input at 0 V and 1 uA drawn through each."""
+    text = "\n".join([
+        "* bunzcd blanking path resistance", f".include {corner.header}", f".include {corner.netlist}",
+        f"vsupply vdd 0 dc {corner.vdd}", f"ven en 0 dc {corner.vdd}", "vblank blank 0 dc 0",
+        "vsw sw 0 dc 0", "vswgnd swgnd 0 dc 0",
+        "xblanking vdd 0 en blank sw swgnd xs xr park hold blanking",
+        "isense xs 0 1u", "ireplica xr 0 1u",
+        ".control", "set num_threads=1", f"option temp={corner.temp}", "op",
+        "let path = -v(xs) / 1u", "let replica = -v(xr) / 1u",
+        'echo "path = $&path"', 'echo "replica = $&replica"', ".endc", ".end"]) + "\n"
+    values = measure.figures(simulate.run(corner, "path", text), ["path", "replica"])
+    return values["path"], values["replica"]
 
 
 def main():
     corner = simulate.Corner()
     code, vth_mv, ron, _ = simulate.threshold_at(corner)
-    results = {name: case(corner, code, vth_mv, ron, name, overdrive) for name, overdrive in CASES.items()}
+    late = {name: case(corner, code, vth_mv, ron, name, RELEASE, overdrive) for name, overdrive in CASES.items()}
+    early = case(corner, code, vth_mv, ron, "early", HIGH_STOP + DEAD + EARLY)
+    reverse = {f"reverse_en{en}": case(corner, code, vth_mv, ron, f"reverse_en{en}", RELEASE, en=en, reverse=True,
+                                       held=True) for en in (1, 0)}
+    results = {**late, "early": early, **reverse}
+    path, replica = path_resistance(corner)
 
     above = results["above5"]
     if above["resolve_ns"] is None:
         raise measure.MeasureError("the flag never rose after a release 5 mV above the threshold")
+    worst = max(results, key=lambda name: results[name]["excess"])
+    print(f"largest gate excess in case {worst} at {results[worst]['worst']}", file=sys.stderr)
+
     print(f"trim_code = {code}")
     print(f"vth_trimmed_mv = {vth_mv:.4f}")
-    for name, result in results.items():
-        print(f"drop_{name}_mv = {result['drop_mv']:.3f}")
+    for name in [*CASES, "early"]:
+        print(f"drop_{name}_mv = {results[name]['drop_mv']:.3f}")
+    print(f"release_delay_ns = {early['delay_ns']:.3f}")
     print(f"sw_min_v = {min(r['sw_min'] for r in results.values()):.4f}")
     print(f"sw_max_v = {max(r['sw_max'] for r in results.values()):.4f}")
+    for name, result in results.items():
+        print(f"gate_excess_{name}_v = {result['excess']:.4f}")
     print(f"switch_across_v = {max(r['across'] for r in results.values()):.4f}")
+    print(f"path_ohm = {path:.1f}")
+    print(f"replica_ohm = {replica:.1f}")
     print(f"resolve_ns = {above['resolve_ns']:.3f}")
-    print(f"false_ns = {max(results['below1']['high_ns'], results['below5']['high_ns']):.3f}")
+    print(f"false_ns = {max(results[name]['high_ns'] for name in ('below1', 'below5', 'early')):.3f}")
+    print(f"gate_excess_v = {max(r['excess'] for r in results.values()):.4f}")
 
 
 if __name__ == "__main__":

@@ -60,6 +60,9 @@ xblank ls_on sense vss vss vdd vdd blank sky130_fd_sc_hd__nand2_1
 set num_threads=1
 save v(sw) v(swgnd) v(zc) v(blank) v(sense) v(ls_on) v(xpower.lsgate) i(lind) v(rondrain) i(vsupply) v(vin)
 
+* terminals of the blanking cell's devices
+save v(en) v(vdd) v(vss) v(xdut.hold) v(xdut.park) v(xdut.xblanking.enb) v(xdut.xblanking.late) v(xdut.xblanking.mid) v(xdut.xblanking.off) v(xdut.xblanking.on) v(xdut.xblanking.onx) v(xdut.xblanking.pass) v(xdut.xblanking.rpass) v(xdut.xblanking.tee) v(xdut.xblanking.tr) v(xdut.xr) v(xdut.xs)
+
 * slope from the on-resistance: 20 mV/us at 1.0 V across the inductor
 op
 let ron = v(rondrain) / 10m
@@ -114,6 +117,50 @@ let drop1_mv = drop1 * 1e3
 let drop2_mv = drop2 * 1e3
 let drop3_mv = drop3 * 1e3
 let drop4_mv = drop4 * 1e3
+* gate excess over the blanking cell's devices
+* Each step reads the one before, so a missing node leaves gate_excess undefined and the figure unprinted.
+let gap1 = max(0, vecmax(abs(v(en) - v(xdut.xblanking.enb))))
+let gap2 = max(gap1, vecmax(abs(v(en) - v(vdd))))
+let gap3 = max(gap2, vecmax(abs(v(en) - v(vss))))
+let gap4 = max(gap3, vecmax(abs(v(blank) - v(xdut.xblanking.onx))))
+let gap5 = max(gap4, vecmax(abs(v(blank) - v(vdd))))
+let gap6 = max(gap5, vecmax(abs(v(xdut.xblanking.enb) - v(xdut.xblanking.on))))
+let gap7 = max(gap6, vecmax(abs(v(xdut.xblanking.enb) - v(xdut.xblanking.onx))))
+let gap8 = max(gap7, vecmax(abs(v(vdd) - v(xdut.xblanking.enb))))
+let gap9 = max(gap8, vecmax(abs(v(blank) - v(xdut.xblanking.on))))
+let gap10 = max(gap9, vecmax(abs(v(blank) - v(vss))))
+let gap11 = max(gap10, vecmax(abs(v(vss) - v(xdut.xblanking.enb))))
+let gap12 = max(gap11, vecmax(abs(v(xdut.xblanking.off) - v(xdut.xblanking.on))))
+let gap13 = max(gap12, vecmax(abs(v(vdd) - v(xdut.xblanking.on))))
+let gap14 = max(gap13, vecmax(abs(v(vss) - v(xdut.xblanking.on))))
+let gap15 = max(gap14, vecmax(abs(v(xdut.xblanking.late) - v(xdut.xblanking.off))))
+let gap16 = max(gap15, vecmax(abs(v(vdd) - v(xdut.xblanking.off))))
+let gap17 = max(gap16, vecmax(abs(v(vss) - v(xdut.xblanking.off))))
+let gap18 = max(gap17, vecmax(abs(v(xdut.park) - v(xdut.xblanking.late))))
+let gap19 = max(gap18, vecmax(abs(v(vdd) - v(xdut.xblanking.late))))
+let gap20 = max(gap19, vecmax(abs(v(vss) - v(xdut.xblanking.late))))
+let gap21 = max(gap20, vecmax(abs(v(xdut.hold) - v(xdut.xblanking.late))))
+let gap22 = max(gap21, vecmax(abs(v(xdut.xblanking.on) - v(xdut.xblanking.pass))))
+let gap23 = max(gap22, vecmax(abs(v(xdut.xblanking.on) - v(xdut.xblanking.tee))))
+let gap24 = max(gap23, vecmax(abs(v(xdut.xblanking.off) - v(xdut.xblanking.tee))))
+let gap25 = max(gap24, vecmax(abs(v(swgnd) - v(xdut.xblanking.off))))
+let gap26 = max(gap25, vecmax(abs(v(xdut.xblanking.on) - v(xdut.xs))))
+let gap27 = max(gap26, vecmax(abs(v(xdut.xblanking.off) - v(xdut.xs))))
+let gap28 = max(gap27, vecmax(abs(v(xdut.xblanking.off) - v(xdut.xr))))
+let gap29 = max(gap28, vecmax(abs(v(vdd) - v(xdut.xblanking.rpass))))
+let gap30 = max(gap29, vecmax(abs(v(vdd) - v(xdut.xblanking.tr))))
+let gap31 = max(gap30, vecmax(abs(v(vdd) - v(vss))))
+let gap32 = max(gap31, vecmax(abs(v(vdd) - v(xdut.xr))))
+let gap33 = max(gap32, vecmax(abs(v(vss) - v(xdut.xr))))
+let gap34 = max(gap33, vecmax(abs(v(vss) - v(xdut.xblanking.tr))))
+let gap35 = max(gap34, vecmax(abs(v(sw) - v(xdut.xblanking.mid))))
+let gap36 = max(gap35, vecmax(abs(v(xdut.xblanking.mid) - v(xdut.xblanking.pass))))
+let gap37 = max(gap36, vecmax(abs(v(vss) - v(xdut.xblanking.mid))))
+let gap38 = max(gap37, vecmax(abs(v(swgnd) - v(xdut.xblanking.mid))))
+let gap39 = max(gap38, vecmax(abs(v(xdut.xblanking.mid) - v(xdut.xblanking.rpass))))
+let gap40 = max(gap39, vecmax(abs(v(vdd) - v(xdut.xblanking.mid))))
+let gate_excess = gap40 - v(vin)[0]
+
 let sw_low = vecmin(v(sw))
 let sw_high = vecmax(v(sw))
 echo "drop1_mv = $&drop1_mv"
@@ -127,6 +174,7 @@ echo "edges4 = $&edges4"
 echo "sw_min_v = $&sw_low"
 echo "sw_max_v = $&sw_high"
 echo "reverse_charge_pc = $&charge_pc"
+echo "gate_excess_v = $&gate_excess"
 echo "cycles_ok = $&cycles"
 .endc
 .end

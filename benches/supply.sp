@@ -35,9 +35,16 @@ xt2 vbench 0 high trim2 logic_in
 xt1 vbench 0 0 trim1 logic_in
 xt0 vbench 0 high trim0 logic_in
 
+* a second detector on the same sense lines with en low and its own supply, for the disabled current
+vsupplyoff supplyoff 0 {vdd}
+rsupplyoff supplyoff vddoff 1
+xoff vddoff vss sw swgnd enoff blank trim4 trim3 trim2 trim1 trim0 zcoff bunzcd
+xloadoff vbench 0 zcoff zcboff flag_load
+xenoff vbench 0 0 enoff logic_in
+
 .control
 set num_threads=1
-save i(vsupply) v(zc) v(sw)
+save i(vsupply) i(vsupplyoff) v(zc) v(zcoff) v(sw)
 tran 2n 30u 0 10n
 let idd = -i(vsupply) * 1e6
 meas tran blanked avg idd from=4u to=10u
@@ -45,6 +52,9 @@ meas tran flaglow avg idd from=14u to=20u
 meas tran flaghigh avg idd from=24u to=30u
 meas tran zclow avg v(zc) from=14u to=20u
 meas tran zchigh avg v(zc) from=24u to=30u
+let iddoff = -i(vsupplyoff) * 1e6
+meas tran disabled avg iddoff from=4u to=30u
+let zcoffhigh = vecmax(v(zcoff))
 let largest = max(blanked, max(flaglow, flaghigh))
 let swlow = vecmin(v(sw))
 let swhigh = vecmax(v(sw))
@@ -55,6 +65,8 @@ echo "zc_low_v = $&zclow"
 echo "zc_high_v = $&zchigh"
 echo "sw_min_v = $&swlow"
 echo "sw_max_v = $&swhigh"
+echo "zc_disabled_max_v = $&zcoffhigh"
+echo "idd_disabled_ua = $&disabled"
 echo "idd_ua = $&largest"
 .endc
 .end

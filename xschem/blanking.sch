@@ -64,22 +64,22 @@ C {devices/lab_pin.sym} 680 -400 0 0 {name=l41 sig_type=std_logic lab=on}
 C {devices/lab_pin.sym} 720 -400 0 1 {name=l42 sig_type=std_logic lab=vss}
 T {minimum size} 760 -420 0 0 0.2 0.2 {}
 T {release delay} 960 -680 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -500 0 0 {name=Mdelayp L=4 W=0.42 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -500 0 0 {name=Mdelayp L=1 W=0.42 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -530 0 1 {name=l43 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1020 -470 0 1 {name=l44 sig_type=std_logic lab=late}
 C {devices/lab_pin.sym} 980 -500 0 0 {name=l45 sig_type=std_logic lab=off}
 C {devices/lab_pin.sym} 1020 -500 0 1 {name=l46 sig_type=std_logic lab=vdd}
-T {W=0.42 L=4: weak pull-up, 15 ns release at tt} 1060 -520 0 0 0.2 0.2 {}
+T {W=0.42 L=1: weak pull-up, small gate so the fall of off couples little into late} 1060 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -400 0 0 {name=Mdelayn L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -430 0 1 {name=l47 sig_type=std_logic lab=late}
 C {devices/lab_pin.sym} 1020 -370 0 1 {name=l48 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 980 -400 0 0 {name=l49 sig_type=std_logic lab=off}
 C {devices/lab_pin.sym} 1020 -400 0 1 {name=l50 sig_type=std_logic lab=vss}
 T {W=1: fast pull-down, park and hold assert at once} 1060 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -450 0 0 {name=Cdelay model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -450 0 0 {name=Cdelay model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -480 0 0 {name=l51 sig_type=std_logic lab=late}
 C {devices/lab_pin.sym} 1200 -420 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {cap_mim_m3_1 4 x 4: about 32 fF on late} 1230 -460 0 0 0.2 0.2 {}
+T {cap_mim_m3_1 8 x 8: about 130 fF on late, sets the release delay} 1230 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -600 0 0 {name=Mparkp L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -630 0 1 {name=l53 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1420 -570 0 1 {name=l54 sig_type=std_logic lab=park}
@@ -105,12 +105,12 @@ C {devices/lab_pin.sym} 1380 -300 0 0 {name=l67 sig_type=std_logic lab=late}
 C {devices/lab_pin.sym} 1420 -300 0 1 {name=l68 sig_type=std_logic lab=vss}
 T {as Mparkn} 1460 -320 0 0 0.2 0.2 {}
 T {sense path} -40 -180 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=Mseries L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -130 0 1 {name=l69 sig_type=std_logic lab=sw}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=Mseries L=0.15 W=4 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -130 0 1 {name=l69 sig_type=std_logic lab=pass}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l70 sig_type=std_logic lab=tee}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l71 sig_type=std_logic lab=on}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {W=2: about 300 ohm at ss_cold, narrow to limit its current while sw sits at -0.9 V} 60 -120 0 0 0.2 0.2 {}
+T {W=4: about 190 ohm at ss_cold, narrow enough that the shunt holds tee while sw sits at -0.9 V} 60 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 50 0 0 {name=Mshunt L=0.15 W=12 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 20 0 1 {name=l73 sig_type=std_logic lab=tee}
 C {devices/lab_pin.sym} 20 80 0 1 {name=l74 sig_type=std_logic lab=swgnd}
@@ -140,8 +140,8 @@ C {devices/lab_pin.sym} 900 -130 0 0 {name=l89 sig_type=std_logic lab=xs}
 C {devices/lab_pin.sym} 900 -70 0 0 {name=l90 sig_type=std_logic lab=vss}
 T {estimated wiring on xs} 930 -110 0 0 0.2 0.2 {}
 T {replica path} -40 180 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=Mrseries L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 220 0 1 {name=l91 sig_type=std_logic lab=swgnd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=Mrseries L=0.15 W=4 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 220 0 1 {name=l91 sig_type=std_logic lab=rpass}
 C {devices/lab_pin.sym} 20 280 0 1 {name=l92 sig_type=std_logic lab=tr}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l93 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l94 sig_type=std_logic lab=vss}
@@ -162,3 +162,33 @@ C {devices/capa.sym} 900 250 0 0 {name=Cxr m=1 value=5f footprint=1206 device="w
 C {devices/lab_pin.sym} 900 220 0 0 {name=l103 sig_type=std_logic lab=xr}
 C {devices/lab_pin.sym} 900 280 0 0 {name=l104 sig_type=std_logic lab=vss}
 T {estimated wiring on xr} 930 240 0 0 0.2 0.2 {}
+T {pass devices} -440 -180 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 -100 0 0 {name=Mpass L=0.15 W=12 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -380 -130 0 1 {name=l201 sig_type=std_logic lab=sw}
+C {devices/lab_pin.sym} -380 -70 0 1 {name=l202 sig_type=std_logic lab=pass}
+C {devices/lab_pin.sym} -420 -100 0 0 {name=l203 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} -380 -100 0 1 {name=l204 sig_type=std_logic lab=vss}
+T {W=12 lvt: 350 ohm at ss_cold with its gate at vdd/2; sw rises 1.1 V above its gate at most} -340 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 250 0 0 {name=Mrpass L=0.15 W=12 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -380 220 0 1 {name=l205 sig_type=std_logic lab=swgnd}
+C {devices/lab_pin.sym} -380 280 0 1 {name=l206 sig_type=std_logic lab=rpass}
+C {devices/lab_pin.sym} -420 250 0 0 {name=l207 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} -380 250 0 1 {name=l208 sig_type=std_logic lab=vss}
+T {copy of Mpass} -340 230 0 0 0.2 0.2 {}
+T {mid-rail gate} 1560 -180 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -100 0 0 {name=Mmidtop L=16 W=0.42 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -130 0 1 {name=l209 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1620 -70 0 1 {name=l210 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 1580 -100 0 0 {name=l211 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 1620 -100 0 1 {name=l212 sig_type=std_logic lab=vdd}
+T {W=0.42 L=16 lvt: 16 nA at ss_cold, on with en low} 1660 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 50 0 0 {name=Mmidbottom L=16 W=0.42 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 20 0 1 {name=l213 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 1620 80 0 1 {name=l214 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1580 50 0 0 {name=l215 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1620 50 0 1 {name=l216 sig_type=std_logic lab=mid}
+T {as Mmidtop, own well at mid so the two split vdd exactly in half} 1660 30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 200 0 0 {name=Cmid model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 170 0 0 {name=l217 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 1600 230 0 0 {name=l218 sig_type=std_logic lab=vss}
+T {cap_mim_m3_1 10 x 10: about 200 fF holds mid against the swing of sw} 1630 190 0 0 0.2 0.2 {}

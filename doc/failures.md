@@ -56,3 +56,28 @@ These miss a figure of the plan's budgets but no row of the specification, so th
 - `d1` carries more than 40 fF above code 13 (34 to 46.5 fF over the codes at tt), so τ1 is larger at high codes than planned. The ramp delay, measured at the trimmed code, is 47.6 ns at tt.
 - Stage 2 draws 1.10 µA with `zc` high against 1.0 µA planned.
 - Stage 2's pair has σ of about 7.85 mV against the 5 mV of the first sizing; the 30-sample untrimmed σ of the whole detector is 0.85 mV against the 1.2 mV budget.
+
+## Drawn frontend
+
+**Capacitance on d1 far over its budget.** The first drawn frontend carries about 70 fF on `d1` at code 0 and about 140 fF at code 13 and 155 fF at code 31 in the extraction at tt (the schematic gives 26, 32 and 37 fF). Two things add to it. The group nets `src4` to `src0` run as neighbouring metal2 tracks at 0.4 µm spacing beside the unit column, so each carries 30 to 40 fF, most of it to the next track, and every group that is switched on adds its net to `d1`. The `d1` bus itself spans the switches, the pair and the loads in a shared channel, about 110 µm of metal2 between other buses. This is still open. The fix is a cascode between the array and `d1`, as the plan allows, together with wider track spacing and a floorplan that puts the switches, M1 and the loads next to each other.
+
+## Crossings
+
+**Gate overshoot on an early release at ss_hot.** At ss, 85 °C and 1.98 V with the passives high, the blanking bench's early case (`blank` falling 3 ns after the low side's driver input) took the transmission gate's `on` node to 2.13 V while `off` fell to −0.06 V at the gate's edge. XMoffp then saw 2.19 V from gate to drain, 0.21 V beyond the supply where the `sw` pin's range allows 0.1 V. The other three crossings stay within 0.1 V. A longer least delay from the low side's driver to the fall of `blank`, or gentler edges on `on` and `off`, should remove it. Neither has been tried, so this is still open.
+
+## Input gate stress
+
+**Series gate beyond its rating.** With `sw` at vin + 0.7 V and its gate at 0 V while blanked, Mseries saw up to 2.4 V from gate to drain, and the same with `en` low. A pass device (Mpass, nfet_01v8_lvt) now stands between `sw` and the T-switch with its gate at `mid`, half the supply from two diode-connected lvt pfets in their own wells, so its source never rises far above `mid`. Mrpass copies it in the replica path. The stack draws 0.12 µA at tt and runs with `en` low.
+
+**Sense path over 1 kΩ.** With Mpass at W = 8 µm and Mseries at W = 2 µm the path was 1.17 kΩ at ss_cold. Mpass is W = 12 µm and both series devices W = 4 µm, which gives 702 Ω.
+
+**Undershoot on late.** When `off` fell at release, the L = 4 µm delay pfet coupled `late` 86 mV below ground, close to the 0.1 V bound on the park and hold inverters. The pfet is now L = 1 µm on an 8 µm × 8 µm MIM capacitor, which keeps the release delay (blank recovery moved by 2 ns at tt).
+
+**Ringing counted as stress.** Trapezoidal integration put up to 70 mV of overshoot on `on` at each edge. The blanking bench integrates with Gear.
+
+**Simulator stalled at the stop.** One early-release case at ff_hot ended with a last step of 10⁻²¹ s and stopped. The bench's stop time now lies off the 1 ns grid of its edges.
+
+## Enable
+
+**Flag at enable.** With `blank` falling as `en` rose on a forward drop of 9 mV, `zc` stood high for 775 ns at tt, and for 97 ns at ss_cold even with 3.5 µs of wake-up time. Holding `blank` high for 4 µs suffices at ss_cold, so the wake-up time is 8 µs.
+
