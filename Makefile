@@ -3,11 +3,11 @@
 CELLS := bias cgstage trimdac blanking gain2 frontend
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-NETLISTS := $(CELLS:%=build/xschem/%.spice) build/xschem/frontend.top.spice
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlists function test pytest signoff crossings clean layout plot
 
-all: netlists function
+all: netlists layout function
 
 netlists: $(NETLISTS)
 
@@ -19,11 +19,6 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) | build/xschem
 	@if grep -q '^\*\*\.subckt\|net[0-9]' $@; then echo "$@: open pin or missing subckt" >&2; exit 1; fi
 
 build/xschem/frontend.spice: xschem/cgstage.sch xschem/trimdac.sch
-
-# The top includes the frontend alone; its leaf cells come from the cell netlists that signoff supplies
-build/xschem/frontend.top.spice: build/xschem/frontend.spice
-	awk '/^\.subckt frontend /,/^\.ends/' $< >$@
-	@grep -q '^\.ends' $@ || { echo "$@: no frontend subcircuit" >&2; exit 1; }
 
 layout: build/layout/frontend.gds
 
@@ -37,7 +32,7 @@ plot: doc/frontend.png
 doc/frontend.png: build/layout/frontend.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
 
-function: netlists
+function: netlists layout
 	signoff sim signoff/bunzcd.toml function --corner tt
 
 test: pytest signoff
@@ -45,7 +40,7 @@ test: pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
-signoff: netlists | build
+signoff: netlists layout | build
 	@set -e; for config in $(CONFIGS); do \
 		signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
 		tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)'; \
@@ -53,7 +48,7 @@ signoff: netlists | build
 
 # Crossings that the locked corners leave out, run outside CI; rewrites doc/crossings.md
 CROSSINGS_OUT ?= build/crossings
-crossings: netlists | build
+crossings: netlists layout | build
 	python3 benches/crossings.py --out $(CROSSINGS_OUT)
 
 build build/xschem:

@@ -81,15 +81,32 @@ proc device {type w l cx cy guard {margin ""}} {
     return [list $hw $hh $cx]
 }
 
-# Channel: one metal2 bus a net, reached from each pin by a metal3 riser
+# Levels. The row of switches and the pair sits at y = 0. Below it, a local level for
+# the five steer nets and the channel, one metal2 bus a net. Above it, d1 alone, then
+# dr, pbias and vdd for the loads, which join the channel at the right.
 
-set nets {vss vdd pbias src4 src3 src2 src1 src0 dr srcpark d1 dump xs xr park park_n \
-    trim4 trim3 trim2 trim1 trim0 trimn4 trimn3 trimn2 trimn1 trimn0}
+set rowtop 2.5
+set level(d1) [expr {$rowtop + 1.2}]
+set upper {dr_loads pbias_loads vdd_loads}
 set index 0
-foreach net $nets {
-    set level($net) [expr {$index * 0.8}]
-    set busx($net) {}
+foreach net $upper {
+    set level($net) [expr {$level(d1) + 2.0 + 0.8 * $index}]
     incr index
+}
+foreach k {4 3 2 1 0} {
+    set level(steer$k) -1.4
+}
+set channel {trim4 trim3 trim2 trim1 trim0 trimn4 trimn3 trimn2 trimn1 trimn0 park park_n \
+    xs xr dump vss dr srcpark src4 src3 src2 src1 src0 pbias vdd}
+set y -8.8
+foreach net $channel {
+    if {[string match src* $net]} { set y [expr {$y - 0.4}] }
+    set level($net) $y
+    set y [expr {$y - 0.8}]
+}
+set nets [concat d1 $upper steer4 steer3 steer2 steer1 steer0 $channel]
+foreach net $nets {
+    set busx($net) {}
 }
 
 proc connect {net x y} {
@@ -142,10 +159,10 @@ set xlv [expr {$xl + 9.86}]
 set xa [expr {$xlv + 9.76}]
 set xb [expr {$xa + 18.29}]
 set tracks {pbias src4 src3 src2 src1 src0 dr srcpark vdd}
-set index 0
+set x [expr {$xb + 9.86}]
 foreach net $tracks {
-    set xt($net) [expr {$xb + 9.86 + 0.8 * $index}]
-    incr index
+    set xt($net) $x
+    set x [expr {$x + ([string match src* $net] ? 1.2 : 0.8)}]
 }
 set xr [expr {$xt(vdd) + 9.86}]
 
@@ -248,31 +265,32 @@ foreach net [lrange $tracks 0 end-1] {
     lappend busx($net) $xjoin
 }
 
-# Steering switches, dump and switch drive in one row below the channel
+# Row: switch drive, park, dump, then one group at a time its cascode, dump switch
+# and d1 switch, the two switches turned so that the steer net spans one device, then
+# the pair
 
 set cursor [expr {$xjoin + 1.5}]
-set row -4.0
 set pmos sky130_fd_pr__pfet_01v8
 set nmos sky130_fd_pr__nfet_01v8
 set lvt sky130_fd_pr__nfet_01v8_lvt
+set plvt sky130_fd_pr__pfet_01v8_lvt
 set switches {}
 foreach k {4 3 2 1 0} {
-    lappend switches [list $pmos 0.84 0.15 vdd trim$k trimn$k "" $row]
+    lappend switches [list $pmos 0.84 0.15 vdd trim$k trimn$k "" 0]
 }
-lappend switches [list $pmos 0.84 0.15 vdd park park_n "" $row]
+lappend switches [list $pmos 0.84 0.15 vdd park park_n "" 0]
 foreach k {4 3 2 1 0} {
-    lappend switches [list $nmos 0.42 0.15 vss trim$k trimn$k "" $row]
+    lappend switches [list $nmos 0.42 0.15 vss trim$k trimn$k "" 0]
 }
-lappend switches [list $nmos 0.42 0.15 vss park park_n "" $row]
-foreach k {4 3 2 1 0} {
-    lappend switches [list $lvt 0.42 0.15 dump trimn$k src$k vss $row]
+lappend switches [list $nmos 0.42 0.15 vss park park_n "" 0]
+lappend switches [list $lvt 0.42 0.15 dump park_n srcpark vss 0]
+lappend switches [list $lvt 0.42 0.15 dr park srcpark vss 0]
+lappend switches [list $nmos 8 2 vss dump dump "" -3.0]
+foreach k {4 3 2 1 0} width {2 1 0.5 0.42 0.42} {
+    lappend switches [list $plvt $width 0.35 src$k dr steer$k vdd 0]
+    lappend switches [list $lvt 0.42 0.15 steer$k trimn$k dump vss 0]
+    lappend switches [list $lvt 0.42 0.15 steer$k trim$k d1 vss 0]
 }
-lappend switches [list $lvt 0.42 0.15 dump park_n srcpark vss $row]
-lappend switches [list $nmos 8 2 vss dump dump "" -7.0]
-foreach k {4 3 2 1 0} {
-    lappend switches [list $lvt 0.42 0.15 d1 trim$k src$k vss $row]
-}
-lappend switches [list $lvt 0.42 0.15 dr park srcpark vss $row]
 
 foreach item $switches {
     lassign $item type w l source gate drain body cy
@@ -284,67 +302,83 @@ foreach item $switches {
 
 # Stage 1 pair: dummy, M1, M2, M2, M1, dummy, each finger W=8 L=2
 set cursor [expr {$cursor + 1.0}]
+set pairleft $cursor
 foreach finger {dummy m1 m2 m2 m1 dummy} {
-    lassign [device $nmos 8 2 $cursor -7.0 1 1.35] hw hh cx
+    lassign [device $nmos 8 2 $cursor -3.0 1 1.35] hw hh cx
     set offsets [list [expr {$hw + 0.45}] 0 [expr {$hw + 0.45}] [expr {$hw + 1.15}]]
     switch $finger {
-        dummy { wire $cx -7.0 $hw $hh 8 2 vss "" "" "" {*}$offsets 1 }
-        m1 { wire $cx -7.0 $hw $hh 8 2 xs dr d1 vss {*}$offsets }
-        m2 { wire $cx -7.0 $hw $hh 8 2 xr dr dr vss {*}$offsets }
+        dummy { wire $cx -3.0 $hw $hh 8 2 vss "" "" "" {*}$offsets 1 }
+        m1 { wire $cx -3.0 $hw $hh 8 2 xs dr d1 vss {*}$offsets }
+        m2 { wire $cx -3.0 $hw $hh 8 2 xr dr dr vss {*}$offsets }
     }
     set cursor [expr {$cx + $hw + 0.95}]
 }
+set paircentre [expr {($pairleft + $cursor) / 2.0}]
 
-# Loads: three ML1 and three ML2 on a 3 x 3 Latin square with three dummies, so
-# every set has its centroid at the middle; rows are staggered so that no two risers meet
+# Loads above the pair: three ML1 and three ML2 on a 3 x 3 Latin square with three
+# dummies, so every set has its centroid at the middle; rows are staggered so that
+# no two risers meet
 set loadpitch 15.3
-set loadx [expr {$cursor + 1.0}]
+set loadbase [expr {$level(vdd_loads) + 2.7}]
 set square {{ml1 dummy ml2} {ml2 ml1 dummy} {dummy ml2 ml1}}
-set first 1
 for {set r 0} {$r < 3} {incr r} {
-    set cy [expr {-4.0 - 4.19 * $r}]
+    set cy [expr {$loadbase + 4.19 * $r}]
     for {set c 0} {$c < 3} {incr c} {
-        set cx [expr {$loadx + 7.2 + $c * $loadpitch}]
+        set cx [expr {$paircentre + ($c - 1) * $loadpitch}]
         lassign [device $pmos 2 8 $cx $cy 1] hw hh
         set offsets [list [expr {$hw + 0.45 + 1.4 * $r}] [expr {0.7 * $r}] [expr {$hw + 0.45 + 0.7 * $r}] 0]
         switch [lindex $square $r $c] {
-            dummy { wire $cx $cy $hw $hh 2 8 vdd "" "" "" {*}$offsets 1 }
-            ml1 { wire $cx $cy $hw $hh 2 8 vdd pbias d1 "" {*}$offsets }
-            ml2 { wire $cx $cy $hw $hh 2 8 vdd pbias dr "" {*}$offsets }
+            dummy { wire $cx $cy $hw $hh 2 8 vdd_loads "" "" "" {*}$offsets 1 }
+            ml1 { wire $cx $cy $hw $hh 2 8 vdd_loads pbias_loads d1 "" {*}$offsets }
+            ml2 { wire $cx $cy $hw $hh 2 8 vdd_loads pbias_loads dr_loads "" {*}$offsets }
         }
     }
 }
-rect nwell [expr {$loadx + 7.2 - 5.0 - 3.6}] [expr {-4.0 - 2.1 - 2 * 4.19}] \
-    [expr {$loadx + 7.2 + 2 * $loadpitch + 5.0 + 1.9}] [expr {-4.0 + 2.1}]
-set cursor [expr {$loadx + 7.2 + 2 * $loadpitch + 5.0 + 1.9 + 2.5}]
+set loadleft [expr {$paircentre - $loadpitch - 5.0 - 3.6}]
+set loadright [expr {$paircentre + $loadpitch + 5.0 + 1.9}]
+rect nwell $loadleft [expr {$loadbase - 2.1}] $loadright [expr {$loadbase + 2 * 4.19 + 2.1}]
 
-# Gain resistor: six legs side by side, joined in series from d1 to dr
+# Gain resistor above the loads: six legs lying along x, joined in series, with the
+# d1 and dr ends at the right so that d1 drops straight to its bus
 set legpitch 0.83
-set top -2.5
-set cy [expr {$top - 79.55}]
-set x0 [expr {$cursor + 0.5}]
-box values [q [expr {$x0 - 0.175}]] [q [expr {$cy - 79.58}]] [q [expr {$x0 - 0.175}]] [q [expr {$cy - 79.58}]]
+set right [expr {$loadright + 2.5}]
+set cx [expr {$right - 79.55}]
+set y0leg [expr {$loadbase + 2 * 4.19 + 4.0}]
+set cy [expr {$y0leg + 2.5 * $legpitch}]
+box values 0 0 0 0
 set cell [magic::gencell_create sky130_fd_pr__res_high_po_0p35 sky130 {w 0.35 l 155 nx 6 guard 0}]
 select cell $cell
+rotate 90
 set extent [box values]
 set width [expr {[lindex $extent 2] - [lindex $extent 0]}]
 set height [expr {[lindex $extent 3] - [lindex $extent 1]}]
-set cx [expr {$x0 + 2.5 * $legpitch}]
 move to [q [expr {$cx - $width / 2.0}]] [q [expr {$cy - $height / 2.0}]]
 select clear
 for {set j 0} {$j < 5} {incr j} {
-    set left [expr {$x0 + $j * $legpitch - 0.125}]
-    set right [expr {$x0 + ($j + 1) * $legpitch + 0.125}]
+    set bottom [expr {$y0leg + $j * $legpitch - 0.125}]
+    set top [expr {$y0leg + ($j + 1) * $legpitch + 0.125}]
     if {$j % 2 == 0} {
-        rect metal1 $left [expr {$cy - 79.55}] $right [expr {$cy - 77.445}]
+        rect metal1 [expr {$cx - 79.55}] $bottom [expr {$cx - 77.445}] $top
     } else {
-        rect metal1 $left [expr {$cy + 77.445}] $right [expr {$cy + 79.55}]
+        rect metal1 [expr {$cx + 77.445}] $bottom [expr {$cx + 79.55}] $top
     }
 }
-foreach j {0 5} net {d1 dr} {
-    set x [expr {$x0 + $j * $legpitch}]
-    rect metal1 [expr {$x - 0.2}] [expr {$top - 0.3}] [expr {$x + 0.2}] [expr {$top + 0.65}]
-    connect $net $x [expr {$top + 0.45}]
+foreach j {0 5} net {d1 dr_loads} reach {0.45 3.0} {
+    set y [expr {$y0leg + $j * $legpitch}]
+    rect metal1 [expr {$right - 0.3}] [expr {$y - 0.2}] [expr {$right + $reach + 0.2}] [expr {$y + 0.2}]
+    connect $net [expr {$right + $reach}] $y
+}
+
+# Load nets join the channel right of everything
+set x [expr {$right + 4.0}]
+foreach net $upper {
+    set down [string map {_loads ""} $net]
+    via2at $x $level($net)
+    rect metal3 [expr {$x - 0.2}] [expr {$level($down) - 0.2}] [expr {$x + 0.2}] [expr {$level($net) + 0.2}]
+    via2at $x $level($down)
+    lappend busx($net) $x
+    lappend busx($down) $x
+    set x [expr {$x + 0.8}]
 }
 
 # Buses and ports
@@ -353,7 +387,6 @@ foreach net $nets {
     set left [expr {[tcl::mathfunc::min {*}$busx($net)] - 0.3}]
     set right [expr {[tcl::mathfunc::max {*}$busx($net)] + 0.3}]
     rect metal2 $left [expr {$level($net) - 0.2}] $right [expr {$level($net) + 0.2}]
-    set start($net) $left
 }
 set ports {vdd vdd vss vss pbias pbias xs xs xr xr trim4 trim[4] trim3 trim[3] trim2 trim[2] \
     trim1 trim[1] trim0 trim[0] park park d1 d1 dr dr}

@@ -2,14 +2,21 @@
 
 import sys
 
+import klayout.db as db
 import klayout.lay as lay
 
 
-def plot(gds, png, width=1600, height=900):
+def plot(gds, png, width=2000):
+    layout = db.Layout()
+    layout.read(gds)
+    box = layout.top_cell().dbbox()
+    height = max(400, round(width * box.height() / box.width()) + 80)
     view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
     view.load_layout(gds, True)
     view.max_hier()
-    view.zoom_fit()
+    view.zoom_box(box.enlarged(box.width() * 0.01, box.height() * 0.03))
     view.save_image(png, width, height)
 
 

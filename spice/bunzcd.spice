@@ -1,6 +1,5 @@
 * bunzcd zero-current detector, top level
-* the frontend subcircuit alone, cut from its xschem netlist by make; cgstage and trimdac are leaf cells
-.include ../build/xschem/frontend.top.spice
+* every cell below comes from the netlists that signoff supplies, the frontend from its extraction
 
 .subckt bunzcd vdd vss sw swgnd en blank trim[4] trim[3] trim[2] trim[1] trim[0] zc
 

@@ -98,61 +98,61 @@ C {devices/lab_pin.sym} 2080 -600 0 0 {name=l63 lab=pbias}
 T {unit size, 10 for park} 2040 -555 0 0 0.2 0.2 {}
 T {steering switches} -60 -430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -300 0 0 {name=MS4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 -330 0 1 {name=l64 lab=src4}
+C {devices/lab_pin.sym} 20 -330 0 1 {name=l64 lab=steer4}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l65 lab=d1}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l66 lab=vss}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l67 lab=trim[4]}
 T {lvt W=0.42 L=0.15: small drain on d1, on at ss_cold with source near 0.65 V} -60 -255 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 170 -300 0 0 {name=MD4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 190 -330 0 1 {name=l68 lab=src4}
+C {devices/lab_pin.sym} 190 -330 0 1 {name=l68 lab=steer4}
 C {devices/lab_pin.sym} 190 -270 0 1 {name=l69 lab=dump}
 C {devices/lab_pin.sym} 190 -300 0 1 {name=l70 lab=vss}
 C {devices/lab_pin.sym} 150 -300 0 0 {name=l71 lab=trim_n[4]}
 T {as MS4} 110 -255 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 350 -300 0 0 {name=MS3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 370 -330 0 1 {name=l72 lab=src3}
+C {devices/lab_pin.sym} 370 -330 0 1 {name=l72 lab=steer3}
 C {devices/lab_pin.sym} 370 -270 0 1 {name=l73 lab=d1}
 C {devices/lab_pin.sym} 370 -300 0 1 {name=l74 lab=vss}
 C {devices/lab_pin.sym} 330 -300 0 0 {name=l75 lab=trim[3]}
 T {as MS4} 290 -255 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 -300 0 0 {name=MD3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 540 -330 0 1 {name=l76 lab=src3}
+C {devices/lab_pin.sym} 540 -330 0 1 {name=l76 lab=steer3}
 C {devices/lab_pin.sym} 540 -270 0 1 {name=l77 lab=dump}
 C {devices/lab_pin.sym} 540 -300 0 1 {name=l78 lab=vss}
 C {devices/lab_pin.sym} 500 -300 0 0 {name=l79 lab=trim_n[3]}
 T {as MS4} 460 -255 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -300 0 0 {name=MS2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 720 -330 0 1 {name=l80 lab=src2}
+C {devices/lab_pin.sym} 720 -330 0 1 {name=l80 lab=steer2}
 C {devices/lab_pin.sym} 720 -270 0 1 {name=l81 lab=d1}
 C {devices/lab_pin.sym} 720 -300 0 1 {name=l82 lab=vss}
 C {devices/lab_pin.sym} 680 -300 0 0 {name=l83 lab=trim[2]}
 T {as MS4} 640 -255 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 870 -300 0 0 {name=MD2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 890 -330 0 1 {name=l84 lab=src2}
+C {devices/lab_pin.sym} 890 -330 0 1 {name=l84 lab=steer2}
 C {devices/lab_pin.sym} 890 -270 0 1 {name=l85 lab=dump}
 C {devices/lab_pin.sym} 890 -300 0 1 {name=l86 lab=vss}
 C {devices/lab_pin.sym} 850 -300 0 0 {name=l87 lab=trim_n[2]}
 T {as MS4} 810 -255 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1050 -300 0 0 {name=MS1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1070 -330 0 1 {name=l88 lab=src1}
+C {devices/lab_pin.sym} 1070 -330 0 1 {name=l88 lab=steer1}
 C {devices/lab_pin.sym} 1070 -270 0 1 {name=l89 lab=d1}
 C {devices/lab_pin.sym} 1070 -300 0 1 {name=l90 lab=vss}
 C {devices/lab_pin.sym} 1030 -300 0 0 {name=l91 lab=trim[1]}
 T {as MS4} 990 -255 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1220 -300 0 0 {name=MD1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1240 -330 0 1 {name=l92 lab=src1}
+C {devices/lab_pin.sym} 1240 -330 0 1 {name=l92 lab=steer1}
 C {devices/lab_pin.sym} 1240 -270 0 1 {name=l93 lab=dump}
 C {devices/lab_pin.sym} 1240 -300 0 1 {name=l94 lab=vss}
 C {devices/lab_pin.sym} 1200 -300 0 0 {name=l95 lab=trim_n[1]}
 T {as MS4} 1160 -255 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -300 0 0 {name=MS0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1420 -330 0 1 {name=l96 lab=src0}
+C {devices/lab_pin.sym} 1420 -330 0 1 {name=l96 lab=steer0}
 C {devices/lab_pin.sym} 1420 -270 0 1 {name=l97 lab=d1}
 C {devices/lab_pin.sym} 1420 -300 0 1 {name=l98 lab=vss}
 C {devices/lab_pin.sym} 1380 -300 0 0 {name=l99 lab=trim[0]}
 T {as MS4} 1340 -255 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1570 -300 0 0 {name=MD0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1590 -330 0 1 {name=l100 lab=src0}
+C {devices/lab_pin.sym} 1590 -330 0 1 {name=l100 lab=steer0}
 C {devices/lab_pin.sym} 1590 -270 0 1 {name=l101 lab=dump}
 C {devices/lab_pin.sym} 1590 -300 0 1 {name=l102 lab=vss}
 C {devices/lab_pin.sym} 1550 -300 0 0 {name=l103 lab=trim_n[0]}
@@ -201,3 +201,34 @@ C {devices/lab_pin.sym} 820 230 0 1 {name=l129 lab=vss}
 C {devices/lab_pin.sym} 820 200 0 1 {name=l130 lab=vss}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l131 lab=park}
 T {W=0.42 L=0.15: minimum} 740 245 0 0 0.2 0.2 {}
+T {group cascodes, gate on dr} -60 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 450 0 0 {name=MC4 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 420 0 1 {name=l200 lab=src4}
+C {devices/lab_pin.sym} 20 480 0 1 {name=l201 lab=steer4}
+C {devices/lab_pin.sym} 20 450 0 1 {name=l202 lab=vdd}
+C {devices/lab_pin.sym} -20 450 0 0 {name=l203 lab=dr}
+T {lvt W=2 L=0.35: 16 units, weak inversion, keeps src4 0.39 V below vdd at ss_cold} -60 495 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 350 450 0 0 {name=MC3 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 370 420 0 1 {name=l204 lab=src3}
+C {devices/lab_pin.sym} 370 480 0 1 {name=l205 lab=steer3}
+C {devices/lab_pin.sym} 370 450 0 1 {name=l206 lab=vdd}
+C {devices/lab_pin.sym} 330 450 0 0 {name=l207 lab=dr}
+T {lvt W=1 L=0.35: 8 units, near the current density of MC4} 290 495 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 450 0 0 {name=MC2 L=0.35 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 720 420 0 1 {name=l208 lab=src2}
+C {devices/lab_pin.sym} 720 480 0 1 {name=l209 lab=steer2}
+C {devices/lab_pin.sym} 720 450 0 1 {name=l210 lab=vdd}
+C {devices/lab_pin.sym} 680 450 0 0 {name=l211 lab=dr}
+T {lvt W=0.5 L=0.35: 4 units, near the current density of MC4} 640 495 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1050 450 0 0 {name=MC1 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1070 420 0 1 {name=l212 lab=src1}
+C {devices/lab_pin.sym} 1070 480 0 1 {name=l213 lab=steer1}
+C {devices/lab_pin.sym} 1070 450 0 1 {name=l214 lab=vdd}
+C {devices/lab_pin.sym} 1030 450 0 0 {name=l215 lab=dr}
+T {lvt W=0.42 L=0.35: 2 units, smallest drain on steer1} 990 495 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 450 0 0 {name=MC0 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1420 420 0 1 {name=l216 lab=src0}
+C {devices/lab_pin.sym} 1420 480 0 1 {name=l217 lab=steer0}
+C {devices/lab_pin.sym} 1420 450 0 1 {name=l218 lab=vdd}
+C {devices/lab_pin.sym} 1380 450 0 0 {name=l219 lab=dr}
+T {lvt W=0.42 L=0.35: one unit, 0.2 V of drain-source at ff_hot} 1340 495 0 0 0.2 0.2 {}

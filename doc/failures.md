@@ -54,12 +54,17 @@ These miss a figure of the plan's budgets but no row of the specification, so th
 
 - The DAC draws 2.48 µA at tt against 2.0 µA planned, because the 10 park units stay on their own path while the stage senses.
 - `d1` carries more than 40 fF above code 13 (34 to 46.5 fF over the codes at tt), so τ1 is larger at high codes than planned. The ramp delay, measured at the trimmed code, is 47.6 ns at tt.
+- On the drawn frontend `d1` carries 53 to 77 fF over codes 0, 13 and 31 in the extraction (see Drawn frontend below).
 - Stage 2 draws 1.10 µA with `zc` high against 1.0 µA planned.
 - Stage 2's pair has σ of about 7.85 mV against the 5 mV of the first sizing; the 30-sample untrimmed σ of the whole detector is 0.85 mV against the 1.2 mV budget.
 
 ## Drawn frontend
 
-**Capacitance on d1 far over its budget.** The first drawn frontend carries about 70 fF on `d1` at code 0 and about 140 fF at code 13 and 155 fF at code 31 in the extraction at tt (the schematic gives 26, 32 and 37 fF). Two things add to it. The group nets `src4` to `src0` run as neighbouring metal2 tracks at 0.4 µm spacing beside the unit column, so each carries 30 to 40 fF, most of it to the next track, and every group that is switched on adds its net to `d1`. The `d1` bus itself spans the switches, the pair and the loads in a shared channel, about 110 µm of metal2 between other buses. This is still open. The fix is a cascode between the array and `d1`, as the plan allows, together with wider track spacing and a floorplan that puts the switches, M1 and the loads next to each other.
+**Capacitance on d1 far over its budget.** The first drawn frontend carries about 70 fF on `d1` at code 0 and about 140 fF at code 13 and 155 fF at code 31 in the extraction at tt (the schematic gives 26, 32 and 37 fF). Two things add to it. The group nets `src4` to `src0` run as neighbouring metal2 tracks at 0.4 µm spacing beside the unit column, so each carries 30 to 40 fF, most of it to the next track, and every group that is switched on adds its net to `d1`. The `d1` bus itself spans the switches, the pair and the loads in a shared channel, about 110 µm of metal2 between other buses. Each group now has a cascode of its own, the group tracks are 1.2 µm apart, and the floorplan has been redrawn (see the next two notes).
+
+**Switches off in the d1 measurement at ss_cold.** With the input shorted, code 31 lifted `d1` about 0.2 V above `dr` (to about 0.8 V at ss_cold), where the lvt steering switches, with their source that high and their gate at 1.62 V, barely conduct. They hid the group nets, so ss_cold read 74 fF where tt read 157 fF. The frontend bench now nulls `d1` to `dr` through the input before each code, which is where the stage works near its threshold, and prints nothing for a code whose balance misses by more than 5 mV. At tt the 100 MHz reading lies within 2 fF of the readings from 1 to 10 MHz. At ss_cold the readings below about 30 MHz are dominated by the stage's own feedback through `dr`, so the bench stays at 100 MHz.
+
+**Capacitance on d1 after the cascodes.** Each group's steering pair is now fed through an lvt pfet cascode with its gate on `dr`, so the group nets no longer load `d1`, and the compact floorplan halves the area (27,600 µm²). The extraction still gives 53, 65 and 75 fF at codes 0, 13 and 31 at tt and 77 fF at ss_cold, against 40 fF. The schematic alone gives 26, 30 and 33 fF at tt, of which about 8 fF at code 31 are the five cascode drains and their switches. The rest is wiring, about 25 fF on `d1` (its bus across the five groups and the pair, the risers from the loads and the resistor, and the devices' own contacts) and about 3 fF on each steer net. Reaching 40 fF would need both cut to a few fF, for example by sharing one diffusion between each cascode and its two switches and by placing M1, the ML1 loads and the resistor's `d1` end within a few µm of each other. The miss fails no row: on the extraction the ramp delay is 62 ns at tt, 74 ns at ss_cold and 55 ns at ff_hot against 100 ns, so it is listed with the budget misses above.
 
 ## Crossings
 
