@@ -30,6 +30,12 @@ proc via2at {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
+proc via3at {x y} {
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.31}] [expr {$x + 0.2}] [expr {$y + 0.31}]
+    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
 proc mconat {x y} {
     rect metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
     rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
@@ -86,11 +92,11 @@ proc device {type w l cx cy guard {margin ""}} {
 # dr, pbias and vdd for the loads, which join the channel at the right.
 
 set rowtop 2.5
-set level(d1) [expr {$rowtop + 1.2}]
+set level(d1) [expr {$rowtop - 0.2}]
 set upper {dr_loads pbias_loads vdd_loads}
 set index 0
 foreach net $upper {
-    set level($net) [expr {$level(d1) + 2.0 + 0.8 * $index}]
+    set level($net) [expr {$rowtop + 3.2 + 0.8 * $index}]
     incr index
 }
 foreach k {4 3 2 1 0} {
@@ -115,14 +121,24 @@ proc connect {net x y} {
     via1at $x $y
     via2at $x $y
     set top $level($net)
-    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$top + 0.2}]
     via2at $x $top
+
+    # d1 drops from the loads on metal4, because on metal3 it ran 0.3 um beside the
+    # dr_loads risers of the next row
+    if {$net eq "d1" && $y > $top} {
+        via3at $x $y
+        via3at $x $top
+        rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$top + 0.2}]
+    } else {
+        rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$top + 0.2}]
+    }
     lappend busx($net) $x
 }
 
 # Wire a MOS device: pins left of, above and right of its ring. An empty body net
 # ties the ring to the source; a dummy shorts every terminal to the source net.
-proc wire {cx cy hw hh w l source gate drain body sx gx dx bx {dummy 0}} {
+# Flipped, the drain leaves at the top of the channel and the gate below the ring.
+proc wire {cx cy hw hh w l source gate drain body sx gx dx bx {dummy 0} {flip 0}} {
     set pad [expr {$l / 2.0}]
     rect metal1 [expr {$cx - $sx - 0.2}] [expr {$cy - 0.2}] [expr {$cx - $pad - 0.03}] [expr {$cy + 0.2}]
     connect $source [expr {$cx - $sx}] $cy
@@ -132,13 +148,22 @@ proc wire {cx cy hw hh w l source gate drain body sx gx dx bx {dummy 0}} {
         mconat [expr {$cx - $hw}] $cy
         return
     }
-    rect metal1 [expr {$cx + $pad + 0.03}] [expr {$cy - 0.2}] [expr {$cx + $dx + 0.2}] [expr {$cy + 0.2}]
-    # the generator's lower gate contact alone is under the metal1 area rule
-    rect metal1 [expr {$cx - 0.2}] [expr {$cy - $w / 2.0 - 0.38}] [expr {$cx + 0.2}] [expr {$cy - $w / 2.0 - 0.22}]
-    connect $drain [expr {$cx + $dx}] $cy
-    rect metal1 [expr {$cx + $gx - 0.2}] [expr {$cy + $w / 2.0 + 0.22}] \
-        [expr {$cx + $gx + 0.2}] [expr {$cy + $hh + 0.65}]
-    connect $gate [expr {$cx + $gx}] [expr {$cy + $hh + 0.45}]
+    set drainy [expr {$flip ? $cy + $w / 2.0 - 0.6 : $cy}]
+    rect metal1 [expr {$cx + $pad + 0.03}] [expr {$drainy - 0.2}] [expr {$cx + $dx + 0.2}] [expr {$drainy + 0.2}]
+    connect $drain [expr {$cx + $dx}] $drainy
+
+    # a gate contact left without its pin is under the metal1 area rule
+    if {$flip} {
+        rect metal1 [expr {$cx - 0.2}] [expr {$cy + $w / 2.0 + 0.22}] [expr {$cx + 0.2}] [expr {$cy + $w / 2.0 + 0.38}]
+        rect metal1 [expr {$cx + $gx - 0.2}] [expr {$cy - $hh - 0.65}] \
+            [expr {$cx + $gx + 0.2}] [expr {$cy - $w / 2.0 - 0.22}]
+        connect $gate [expr {$cx + $gx}] [expr {$cy - $hh - 0.45}]
+    } else {
+        rect metal1 [expr {$cx - 0.2}] [expr {$cy - $w / 2.0 - 0.38}] [expr {$cx + 0.2}] [expr {$cy - $w / 2.0 - 0.22}]
+        rect metal1 [expr {$cx + $gx - 0.2}] [expr {$cy + $w / 2.0 + 0.22}] \
+            [expr {$cx + $gx + 0.2}] [expr {$cy + $hh + 0.65}]
+        connect $gate [expr {$cx + $gx}] [expr {$cy + $hh + 0.45}]
+    }
     if {$body eq ""} {
         mconat [expr {$cx - $hw}] $cy
     } else {
@@ -308,8 +333,8 @@ foreach finger {dummy m1 m2 m2 m1 dummy} {
     set offsets [list [expr {$hw + 0.45}] 0 [expr {$hw + 0.45}] [expr {$hw + 1.15}]]
     switch $finger {
         dummy { wire $cx -3.0 $hw $hh 8 2 vss "" "" "" {*}$offsets 1 }
-        m1 { wire $cx -3.0 $hw $hh 8 2 xs dr d1 vss {*}$offsets }
-        m2 { wire $cx -3.0 $hw $hh 8 2 xr dr dr vss {*}$offsets }
+        m1 { wire $cx -3.0 $hw $hh 8 2 xs dr d1 vss {*}$offsets 0 1 }
+        m2 { wire $cx -3.0 $hw $hh 8 2 xr dr dr vss {*}$offsets 0 1 }
     }
     set cursor [expr {$cx + $hw + 0.95}]
 }
@@ -329,7 +354,10 @@ for {set r 0} {$r < 3} {incr r} {
         set offsets [list [expr {$hw + 0.45 + 1.4 * $r}] [expr {0.7 * $r}] [expr {$hw + 0.45 + 0.7 * $r}] 0]
         switch [lindex $square $r $c] {
             dummy { wire $cx $cy $hw $hh 2 8 vdd_loads "" "" "" {*}$offsets 1 }
-            ml1 { wire $cx $cy $hw $hh 2 8 vdd_loads pbias_loads d1 "" {*}$offsets }
+            ml1 {
+                wire $cx $cy $hw $hh 2 8 vdd_loads pbias_loads d1 "" {*}$offsets
+                set loadtap [list [expr {$cx + [lindex $offsets 2]}] $cy]
+            }
             ml2 { wire $cx $cy $hw $hh 2 8 vdd_loads pbias_loads dr_loads "" {*}$offsets }
         }
     }
@@ -366,7 +394,18 @@ for {set j 0} {$j < 5} {incr j} {
 foreach j {0 5} net {d1 dr_loads} reach {0.45 3.0} {
     set y [expr {$y0leg + $j * $legpitch}]
     rect metal1 [expr {$right - 0.3}] [expr {$y - 0.2}] [expr {$right + $reach + 0.2}] [expr {$y + 0.2}]
-    connect $net [expr {$right + $reach}] $y
+    if {$net ne "d1"} {
+        connect $net [expr {$right + $reach}] $y
+        continue
+    }
+
+    # d1 end onto the top ML1 drain, not down to the bus
+    lassign $loadtap tapx tapy
+    set x [expr {$right + $reach}]
+    via1at $x $y
+    via2at $x $y
+    rect metal3 [expr {$x - 0.2}] [expr {$tapy - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect metal3 [expr {$tapx - 0.2}] [expr {$tapy - 0.2}] [expr {$x + 0.2}] [expr {$tapy + 0.2}]
 }
 
 # Load nets join the channel right of everything
@@ -386,7 +425,8 @@ foreach net $nets {
     if {[llength $busx($net)] == 0} continue
     set left [expr {[tcl::mathfunc::min {*}$busx($net)] - 0.3}]
     set right [expr {[tcl::mathfunc::max {*}$busx($net)] + 0.3}]
-    rect metal2 $left [expr {$level($net) - 0.2}] $right [expr {$level($net) + 0.2}]
+    set half [expr {$net eq "d1" ? 0.1 : 0.2}]
+    rect metal2 $left [expr {$level($net) - $half}] $right [expr {$level($net) + $half}]
 }
 set ports {vdd vdd vss vss pbias pbias xs xs xr xr trim4 trim[4] trim3 trim[3] trim2 trim[2] \
     trim1 trim[1] trim0 trim[0] park park d1 d1 dr dr}

@@ -54,7 +54,7 @@ These miss a figure of the plan's budgets but no row of the specification, so th
 
 - The DAC draws 2.48 µA at tt against 2.0 µA planned, because the 10 park units stay on their own path while the stage senses.
 - `d1` carries more than 40 fF above code 13 (34 to 46.5 fF over the codes at tt), so τ1 is larger at high codes than planned. The ramp delay, measured at the trimmed code, is 47.6 ns at tt.
-- On the drawn frontend `d1` carries 53 to 77 fF over codes 0, 13 and 31 in the extraction (see Drawn frontend below).
+- On the drawn frontend `d1` carries 49 to 74 fF over codes 0, 13 and 31 and the three corners in the extraction (see Drawn frontend below).
 - Stage 2 draws 1.10 µA with `zc` high against 1.0 µA planned.
 - Stage 2's pair has σ of about 7.85 mV against the 5 mV of the first sizing; the 30-sample untrimmed σ of the whole detector is 0.85 mV against the 1.2 mV budget.
 
@@ -65,6 +65,8 @@ These miss a figure of the plan's budgets but no row of the specification, so th
 **Switches off in the d1 measurement at ss_cold.** With the input shorted, code 31 lifted `d1` about 0.2 V above `dr` (to about 0.8 V at ss_cold), where the lvt steering switches, with their source that high and their gate at 1.62 V, barely conduct. They hid the group nets, so ss_cold read 74 fF where tt read 157 fF. The frontend bench now nulls `d1` to `dr` through the input before each code, which is where the stage works near its threshold, and prints nothing for a code whose balance misses by more than 5 mV. At tt the 100 MHz reading lies within 2 fF of the readings from 1 to 10 MHz. At ss_cold the readings below about 30 MHz are dominated by the stage's own feedback through `dr`, so the bench stays at 100 MHz.
 
 **Capacitance on d1 after the cascodes.** Each group's steering pair is now fed through an lvt pfet cascode with its gate on `dr`, so the group nets no longer load `d1`, and the compact floorplan halves the area (27,600 µm²). The extraction still gives 53, 65 and 75 fF at codes 0, 13 and 31 at tt and 77 fF at ss_cold, against 40 fF. The schematic alone gives 26, 30 and 33 fF at tt, of which about 8 fF at code 31 are the five cascode drains and their switches. The rest is wiring, about 25 fF on `d1` (its bus across the five groups and the pair, the risers from the loads and the resistor, and the devices' own contacts) and about 3 fF on each steer net. Reaching 40 fF would need both cut to a few fF, for example by sharing one diffusion between each cascode and its two switches and by placing M1, the ML1 loads and the resistor's `d1` end within a few µm of each other. The miss fails no row: on the extraction the ramp delay is 62 ns at tt, 74 ns at ss_cold and 55 ns at ff_hot against 100 ns, so it is listed with the budget misses above.
+
+**Shorter d1 wiring, still over budget.** Four changes cut about 2.5 fF from `d1`. The resistor's `d1` end joins the top ML1 drain through a short metal3 jog, not a riser down to the bus. The pair's drains leave at the top of the channel and its gates below the ring, so the M1 risers are 2 µm long and the `d1` bus (now 0.2 µm wide) sits 1.4 µm lower and 3.4 µm below the `dr` load bus. The ML1 drains drop on metal4, because on metal3 they ran 0.3 µm beside the ML2 risers of the next row (`d1` to `dr` fell from 5.8 to 3.2 fF). The extraction now gives 51, 63 and 72 fF at codes 0, 13 and 31 at tt, 74 fF at ss_cold and 71 fF at ff_hot, at the same area. It charges 60 to 80 aF per µm of wire to `d1` on any metal, so 40 fF needs most of the remaining 150 µm gone, together with much of the 3 fF on each steer net. Groups 2 to 0 were also tried right of the pair in mirror image, which saved another 1.2 fF at every code, but the pair must then stay where it is to keep the 159 µm resistor above it off the array's n-well (poly over the well extracts as a varactor), so the row grew by 35 µm and the area by 10 %. That was not kept. Sharing one tap ring across each group's three devices, and one diffusion between each cascode and its two switches, is still the step that could reach the budget.
 
 ## Crossings
 
