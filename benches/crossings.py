@@ -59,8 +59,11 @@ def view(out):
     kinds = {}
     for netlist in sorted((out / "netlists").glob("*.spice")):
         cell, _, kind = netlist.name[:-len(".spice")].partition(".")
+        if not kind:
+            with netlist.open() as text:
+                kind = "extraction" if "extracted" in text.readline() else "netlist"
         if not cell.startswith("sky130_"):
-            kinds.setdefault(kind or "netlist", []).append(cell)
+            kinds.setdefault(kind, []).append(cell)
     if not kinds:
         return "unknown (no netlists)"
     if list(kinds) == ["schematic"]:
@@ -108,7 +111,8 @@ def collect(corner, benches, out, rows):
         if match and match[1] in rows:
             bench = rows[match[1]]["figure"].split(".")[0]
             if bench in outcome:
-                outcome[bench]["rows"][match[1]] = match[2]
+                # signoff sim names every row's netlist "the schematic"; the Netlist column says what ran
+                outcome[bench]["rows"][match[1]] = match[2].replace(" on the schematic", "")
     status = lines[-1] if lines else ""
     if status not in ("exit 0", "exit 1"):
         for entry in outcome.values():
@@ -185,6 +189,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="build/crossings", help="folder for the runs")
     parser.add_argument("--corner", action="append", choices=list(plan), help="run only this crossing (repeatable)")
+    parser.add_argument("--report", action="store_true", help="rewrite the document from the runs in --out")
     arguments = parser.parse_args()
     out = ROOT / arguments.out
     out.mkdir(parents=True, exist_ok=True)
@@ -193,7 +198,7 @@ def main():
     if unknown:
         raise SystemExit(f"{CONFIG} has no corner {', '.join(unknown)}")
 
-    for corner in arguments.corner or plan:
+    for corner in [] if arguments.report else arguments.corner or plan:
         simulate(corner, corners[corner], plan[corner], out)
 
     results = {}
@@ -202,6 +207,8 @@ def main():
         for bench in benches:
             results[(corner, bench)] = (outcome[bench], netlist, date)
     command = shlex.join(["python3", "benches/crossings.py", *sys.argv[1:]])
+    if arguments.report:
+        command += "` from the runs that `make crossings` left in `" + arguments.out
     written = datetime.datetime.now().strftime("%Y-%m-%d %H:%M")
     failures, missed = document(corners, results, command, written)
     print(f"{DOCUMENT.relative_to(ROOT)}: {len(results)} runs, {len(failures)} failed, {len(missed)} rows not met")
