@@ -70,7 +70,7 @@ These miss a figure of the plan's budgets but no row of the specification, so th
 
 ## Crossings
 
-**Gate overshoot on an early release at ss_hot.** At ss, 85 °C and 1.98 V with the passives high, the blanking bench's early case (`blank` falling 3 ns after the low side's driver input) took the transmission gate's `on` node to 2.13 V while `off` fell to −0.06 V at the gate's edge. XMoffp then saw 2.19 V from gate to drain, 0.21 V beyond the supply where the `sw` pin's range allows 0.1 V. The other three crossings stay within 0.1 V. A longer least delay from the low side's driver to the fall of `blank`, or gentler edges on `on` and `off`, should remove it. Neither has been tried, so this is still open.
+**Gate overshoot on an early release at ss_hot.** At ss, 85 °C and 1.98 V with the passives high, the blanking bench's early case (`blank` falling 3 ns after the low side's driver input) took the transmission gate's `on` node to 2.13 V while `off` fell to −0.06 V at the gate's edge. XMoffp then saw 2.19 V from gate to drain, 0.21 V beyond the supply where the `sw` pin's range allows 0.1 V. The other three crossings stay within 0.1 V. That pass ran while the blanking cell was being changed. With the cell's final delay stage (see Input gate stress below) and the blanking bench on Gear integration, which removed the ringing that was counted as stress, the same crossing gives 0.023 V in `doc/crossings.md`.
 
 ## Input gate stress
 
