@@ -6,7 +6,7 @@
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
 vinput vin 0 {vdd}
-voutput outsrc 0 pwl(0 1.0 14u 1.0 14.01u 0.1)
+voutput outsrc 0 pwl(0 1.0 18u 1.0 18.01u 0.1)
 routput outsrc vout 0.1
 
 * power stage and inductor; the inductance is set from the measured on-resistance below
@@ -35,20 +35,21 @@ xt2 vdd vss t2 trim2 logic_in
 xt1 vdd vss t1 trim1 logic_in
 xt0 vdd vss t0 trim0 logic_in
 
-* controller: cycle starts at 3, 7, 14 and 21 us
+* controller: cycle starts at 7, 11, 18 and 25 us; blank stays high from en until the first
+* release at 8.69 us, which covers the wake-up time of 8 us
 * high side on for 1.5 us (fast cycles) or 0.3 us (slow), 20 ns dead time, release 150 ns after turn-on
-vhs hssrc 0 pwl(0 0 3u 0 3.002u {vdd} 4.5u {vdd} 4.502u 0 7u 0 7.002u {vdd} 8.5u {vdd} 8.502u 0
-+ 14u 0 14.002u {vdd} 14.3u {vdd} 14.302u 0 21u 0 21.002u {vdd} 21.3u {vdd} 21.302u 0)
+vhs hssrc 0 pwl(0 0 7u 0 7.002u {vdd} 8.5u {vdd} 8.502u 0 11u 0 11.002u {vdd} 12.5u {vdd} 12.502u 0
++ 18u 0 18.002u {vdd} 18.3u {vdd} 18.302u 0 25u 0 25.002u {vdd} 25.3u {vdd} 25.302u 0)
 xhs vdd vss hssrc hs_on logic_in
-vset setsrc 0 pwl(0 {vdd} 4.52u {vdd} 4.522u 0 4.542u 0 4.544u {vdd} 8.52u {vdd} 8.522u 0 8.542u 0 8.544u {vdd}
-+ 14.32u {vdd} 14.322u 0 14.342u 0 14.344u {vdd} 21.32u {vdd} 21.322u 0 21.342u 0 21.344u {vdd})
+vset setsrc 0 pwl(0 {vdd} 8.52u {vdd} 8.522u 0 8.542u 0 8.544u {vdd} 12.52u {vdd} 12.522u 0 12.542u 0 12.544u {vdd}
++ 18.32u {vdd} 18.322u 0 18.342u 0 18.344u {vdd} 25.32u {vdd} 25.322u 0 25.342u 0 25.344u {vdd})
 xset vdd vss setsrc set_n logic_in
-vend endsrc 0 pwl(0 0 2.9u 0 2.902u {vdd} 6.9u {vdd} 6.902u 0 6.95u 0 6.952u {vdd}
-+ 13.9u {vdd} 13.902u 0 13.95u 0 13.952u {vdd} 20.9u {vdd} 20.902u 0 20.95u 0 20.952u {vdd}
-+ 27.9u {vdd} 27.902u 0 27.95u 0 27.952u {vdd})
+vend endsrc 0 pwl(0 0 6.9u 0 6.902u {vdd} 10.9u {vdd} 10.902u 0 10.95u 0 10.952u {vdd}
++ 17.9u {vdd} 17.902u 0 17.95u 0 17.952u {vdd} 24.9u {vdd} 24.902u 0 24.95u 0 24.952u {vdd}
++ 31.9u {vdd} 31.902u 0 31.95u 0 31.952u {vdd})
 xend vdd vss endsrc end_n logic_in
-vsense sensesrc 0 pwl(0 0 4.69u 0 4.692u {vdd} 6.8u {vdd} 6.802u 0 8.69u 0 8.692u {vdd} 13.8u {vdd} 13.802u 0
-+ 14.49u 0 14.492u {vdd} 20.8u {vdd} 20.802u 0 21.49u 0 21.492u {vdd} 27.8u {vdd} 27.802u 0)
+vsense sensesrc 0 pwl(0 0 8.69u 0 8.692u {vdd} 10.8u {vdd} 10.802u 0 12.69u 0 12.692u {vdd} 17.8u {vdd} 17.802u 0
++ 18.49u 0 18.492u {vdd} 24.8u {vdd} 24.802u 0 25.49u 0 25.492u {vdd} 31.8u {vdd} 31.802u 0)
 xsense vdd vss sensesrc sense logic_in
 
 * set-reset latch: set by the turn-on pulse, reset by the flag or the end of the cycle
@@ -58,7 +59,7 @@ xblank ls_on sense vss vss vdd vdd blank sky130_fd_sc_hd__nand2_1
 
 .control
 set num_threads=1
-save v(sw) v(swgnd) v(zc) v(blank) v(sense) v(ls_on) v(xpower.lsgate) i(lind) v(rondrain) i(vsupply) v(vin)
+save v(sw) v(swgnd) v(zc) v(zcb) v(blank) v(sense) v(ls_on) v(xpower.lsgate) i(lind) v(rondrain) i(vsupply) v(vin)
 
 * terminals of the blanking cell's devices
 save v(en) v(vdd) v(vss) v(xdut.hold) v(xdut.park) v(xdut.xblanking.enb) v(xdut.xblanking.late) v(xdut.xblanking.mid) v(xdut.xblanking.off) v(xdut.xblanking.on) v(xdut.xblanking.onx) v(xdut.xblanking.pass) v(xdut.xblanking.rpass) v(xdut.xblanking.tee) v(xdut.xblanking.tr) v(xdut.xr) v(xdut.xs)
@@ -72,7 +73,7 @@ echo "ron_ohm = $&ron"
 
 * the flag is a pulse of about 1.5 ns before the hold clears it, so the step is held short
 option method=gear
-tran 0.25n 28u 0 0.25n
+tran 0.25n 32u 0 0.25n
 
 let vsense = v(sw) - v(swgnd)
 let half = v(vin)[0] / 2
@@ -80,24 +81,26 @@ let slope_fast = 20
 let slope_slow = 2
 
 * switch-off command and drop, each cycle
-meas tran toff1 when v(ls_on)=$&half fall=1 from=4.6u to=7u
-meas tran toff2 when v(ls_on)=$&half fall=1 from=8.6u to=14u
-meas tran toff3 when v(ls_on)=$&half fall=1 from=14.4u to=21u
-meas tran toff4 when v(ls_on)=$&half fall=1 from=21.4u to=28u
+meas tran toff1 when v(ls_on)=$&half fall=1 from=8.6u to=11u
+meas tran toff2 when v(ls_on)=$&half fall=1 from=12.6u to=18u
+meas tran toff3 when v(ls_on)=$&half fall=1 from=18.4u to=25u
+meas tran toff4 when v(ls_on)=$&half fall=1 from=25.4u to=32u
 meas tran drop1 find vsense at=toff1
 meas tran drop2 find vsense at=toff2
 meas tran drop3 find vsense at=toff3
 meas tran drop4 find vsense at=toff4
 
-* flag edges after release, each cycle
-let high = v(zc) gt half
+* flag edges after release, each cycle, as the load inverter passes them on. The latch clears zc
+* within about 1.5 ns, and at ff_hot zc peaked at 0.990 V, just short of half the supply, while the
+* inverter's output fell to 0.17 V and reset the latch.
+let high = v(zcb) lt half
 let n = length(high)
 let later = time[1, n - 1]
 let edge = (high[1, n - 1] - high[0, n - 2]) gt 0.5
-let edges1 = mean(edge * (later ge 4.69u) * (later le 7u)) * (n - 1)
-let edges2 = mean(edge * (later ge 8.69u) * (later le 14u)) * (n - 1)
-let edges3 = mean(edge * (later ge 14.49u) * (later le 21u)) * (n - 1)
-let edges4 = mean(edge * (later ge 21.49u) * (later le 28u)) * (n - 1)
+let edges1 = mean(edge * (later ge 8.69u) * (later le 11u)) * (n - 1)
+let edges2 = mean(edge * (later ge 12.69u) * (later le 18u)) * (n - 1)
+let edges3 = mean(edge * (later ge 18.49u) * (later le 25u)) * (n - 1)
+let edges4 = mean(edge * (later ge 25.49u) * (later le 32u)) * (n - 1)
 
 let high1 = 4m + 100n * slope_fast * 1e3
 let high3 = 4m + 100n * slope_slow * 1e3

@@ -88,3 +88,7 @@ These miss a figure of the plan's budgets but no row of the specification, so th
 
 **Flag at enable.** With `blank` falling as `en` rose on a forward drop of 9 mV, `zc` stood high for 775 ns at tt, and for 97 ns at ss_cold even with 3.5 µs of wake-up time. Holding `blank` high for 4 µs suffices at ss_cold, so the wake-up time is 8 µs.
 
+**Function bench without the wake-up time.** On the extracted frontend the function bench counted 3 of 4 cycles at ss_cold. `en` rose at 0.1 µs and the first release came at 4.69 µs, so `blank` covered only 4.6 µs of the 8 µs wake-up time, and the first cycle's flag rose at a forward drop of 12.5 mV while the reference was still settling. The bench now starts its cycles 4 µs later, so the first release comes 8.6 µs after `en`.
+
+**Flag pulse short of half the supply at ff_hot.** In the same run the fourth cycle at ff_hot counted no flag edge, though the switch opened at −0.62 mV. The controller's latch clears `zc` within about 1.5 ns, and `zc` peaked at 0.990 V against the 0.99 V at which the bench counted it, while the load inverter's output fell to 0.17 V and reset the latch. The bench now counts the flag at the load inverter's output, as the controller receives it.
+
