@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed. The table keeps each finding, its fix and the run that shows it closed. The runs named here are ``signoff sim signoff/bunzcd.toml BENCH --corner C`` on the schematic at tt, ss_cold and ff_hot, made on 2026-12-22; the README gives their figures. "Passes" means that the run was made at all three corners and its row or figure held at each.
+The plan was reviewed before any circuit was designed. The table keeps each finding, its fix and the run that shows it closed. The runs named in this first table were ``signoff sim signoff/bunzcd.toml BENCH --corner C`` on the schematic of the first cut at tt, ss_cold and ff_hot, made on 2026-12-22. "Passes" means that the run was made at all three corners and its row or figure held at each.
 
 .. list-table::
    :header-rows: 1
@@ -29,7 +29,7 @@ The plan was reviewed before any circuit was designed. The table keeps each find
      - serious
      - inductor, kit high-side pfet with dead time, slope from the measured on-resistance
      - every bench on the power stage prints lowest and highest ``sw`` (the startup bench holds the bias alone); the ramp bench prints its slope
-     - passes: slope 19.4 to 19.6 mV/µs. The function bench shows ``sw`` at up to 2.41 V after a switch-off with reverse current, which is open under DR5
+     - passes: slope 19.4 to 19.6 mV/µs. The function bench shows ``sw`` at up to 2.41 V after a switch-off with reverse current, which R1 below covers
    * - DR4
      - one-branch injection gives unequal steps and a short cold range
      - serious
@@ -41,7 +41,7 @@ The plan was reviewed before any circuit was designed. The table keeps each find
      - serious
      - T-switch ahead of the transmission gate, same path always on for ``swgnd``
      - blanking bench, ``switch_across_v``
-     - open: 2.12 V across a blanking device at ff_hot, and the function bench takes ``sw`` to 2.41 V, a case the blanking bench does not yet apply
+     - open on the first cut (2.12 V across a blanking device at ff_hot, ``sw`` at 2.41 V in the function bench); closed by the pass devices of R1 below
    * - DR6
      - a dead reference passes a start-up figure read from its own final value
      - serious
@@ -60,3 +60,72 @@ The plan was reviewed before any circuit was designed. The table keeps each find
      - untrimmed mismatch held to σ ≤ 1.2 mV, input pair WL ≥ 31 µm²
      - threshold bench on 30 samples, ``vth_untrimmed_mv``
      - passes: σ 0.84 to 0.85 mV, trimmed threshold within 0.02 to 0.95 mV
+
+Review of the first cut and of the plan for the drawn core
+----------------------------------------------------------
+
+The first cut was read again as a designer would, with runs of its benches, and the plan for the drawn core was then read without simulation. Findings R1 to R9 came out of those two readings; R6 to R8 amend R1 and R2. The runs named below are the whole ``signoff run signoff/bunzcd.toml`` and ``signoff run signoff/frontend.toml`` that ``.ci/run`` makes, on the extracted frontend with the other cells as schematics, and ``make crossings``; the README gives their figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Passes now
+   * - R1
+     - ``sw`` at vin + 0.7 V after a switch-off with reverse current put 2.4 V from Mseries' gate to its drain, and 2.12 V across a blanking device at ff_hot
+     - serious
+     - Mpass, an lvt nfet with its gate at ``mid`` (half the supply from two diode-connected lvt pfets, on with ``en`` low), stands between ``sw`` and the T-switch, and Mrpass copies it in the replica path; the series devices went to W = 4 µm to keep the path under 1 kΩ
+     - blanking bench with the reverse-current switch-off at ``en`` = 1 and 0, and the function bench, each printing ``gate_excess_v`` (rows ``blanking_gate_excess`` and ``function_gate_excess``, at most 0.1 V)
+     - passes: ``gate_excess_v`` 0.021 to 0.061 V in the blanking bench and 0.028 to 0.092 V in the function bench, with ``sw`` up to 2.54 V; the sensing path is 500 to 702 Ω
+   * - R2
+     - a release 5 ns before the end of body-diode conduction put 2.6 V from the series gate to ``sw``
+     - serious
+     - ``blank`` falls at least 1 ns after the low-side driver's input rises (0.35 ns is the least that holds the gate bound at ss_cold); stated in the README's port table
+     - blanking bench, fourth case released 0.75 to 1.0 ns after the driver's input, counted in ``gate_excess_v`` and ``false_ns``
+     - passes: the early case counts in the same 0.021 to 0.061 V, with no false flag
+   * - R3
+     - the stretch row ``ripple_threshold_shift`` had no bench
+     - serious
+     - ripple bench: the threshold on a 2 mV/µs ramp with 50 mV peak at 1 MHz on the supply source, eight phases against the crossing
+     - ripple bench, ``shift_mv``
+     - passes (stretch row): 0.050 to 0.218 mV against 1 mV
+   * - R4
+     - slow and hot at high supply, fast and cold at low supply, and each process with the other passives were never run
+     - moderate
+     - ``make crossings`` runs threshold, ramp and blanking there once, outside CI
+     - ``doc/crossings.md``
+     - passes: every row met at the four crossings, and 70.0 ns at code 31 at ss_cold, on the extracted frontend (run once)
+   * - R5
+     - ``en`` rising on a forward drop of 9 mV raised ``zc`` for 368 to 1,048 ns while the reference started
+     - serious
+     - ``blank`` must be high when ``en`` rises and for 8 µs after it (4 µs suffices at ss_cold); the blank hold in stage 2 runs from the blanking cell's own inverters, so it works with the bias off
+     - enable bench, ``false_ns`` (row ``enable_false_flag``, at most 0 ns)
+     - passes: 0 ns at every corner
+   * - R6
+     - a fixed 1.98 V gate bound fails in normal sensing, where a sense gate sits at vdd with ``sw`` tens of mV below ground
+     - serious
+     - the bound is the supply plus 0.1 V, printed as the excess over the supply
+     - as R1
+     - as R1
+   * - R7
+     - a release 20 ns after turn-on finds the switch still carrying the body diode's current, so the recovery case cannot be driven there
+     - serious
+     - the three recovery cases keep their release; the least-delay release is a fourth case that prints only the gate figure and the false flag
+     - blanking bench
+     - as R2
+   * - R8
+     - with ``en`` low a protective gate fed from the bias falls to a rail while the converter goes on switching
+     - serious
+     - ``mid`` comes from a divider that runs with ``en`` low; its current counts in the disabled current
+     - blanking bench, reverse-current case with ``en`` = 0; supply bench, ``idd_disabled_ua``
+     - passes: 0.002 to 0.004 V of excess with ``en`` = 0; 0.12 µA disabled at tt
+   * - R9
+     - five group nets across the common-centroid array join ``d1`` through their switches, so at code 31 ``d1`` may reach about 100 fF
+     - moderate
+     - a pfet_01v8_lvt cascode per group, gate on ``dr``, between the group net and its steering pair; group tracks 1.2 µm apart
+     - frontend bench, ``cd1_code0_ff``, ``cd1_code13_ff`` and ``cd1_code31_ff``; ``make crossings``, ramp at code 31 at ss_cold
+     - partly: the extraction gives 49 to 74 fF against the plan's 40 fF budget, so the budget is missed, but no row fails: the ramp delay is at most 71.7 ns at the three corners and 70.0 ns at code 31 at ss_cold
