@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlists function test pytest signoff crossings clean layout plot
 
-all: netlists layout function
+all: netlists layout model function
 
 netlists: $(NETLISTS)
 
@@ -19,6 +19,14 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) | build/xschem
 	@if grep -q '^\*\*\.subckt\|net[0-9]' $@; then echo "$@: open pin or missing subckt" >&2; exit 1; fi
 
 build/xschem/frontend.spice: xschem/cgstage.sch xschem/trimdac.sch
+
+# Verilog-A model; the model bench compiles its own copy into its run folder
+.PHONY: model
+model: build/model/bunzcd.osdi
+
+build/model/bunzcd.osdi: model/bunzcd.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 layout: build/layout/frontend.gds
 

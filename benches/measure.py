@@ -175,3 +175,63 @@ def table(path, columns):
         raise MeasureError(f"{path}: fewer than two rows")
     axis = [row[0] for row in rows]
     return axis, [[row[2 * index + 1] for row in rows] for index in range(columns)]
+
+
+# Model parameters
+
+BOLTZMANN_OVER_Q = 1.380649e-23 / 1.602176634e-19
+
+
+def thermal_voltage(temp_c):
+    """kT/q in volts at a temperature in degrees Celsius."""
+    return BOLTZMANN_OVER_Q * (temp_c + 273.15)
+
+
+def step_law(vth_code0, vth_code13, vth_code31, temp_c):
+    """offset, n and x of vth(k) = offset + n*Ut*ln((1 + 13x)/(1 + kx)), fitted exactly to three thresholds (V).
+
+    x follows from the ratio of the two spans, which grows with x from 13/18, then n from the lower span."""
+    for value in (vth_code0, vth_code13, vth_code31, temp_c):
+        if not isinstance(value, (int, float)) or math.isnan(value) or math.isinf(value):
+            raise MeasureError(f"not a finite number: {value!r}")
+    lower, upper = vth_code0 - vth_code13, vth_code13 - vth_code31
+    if lower <= 0 or upper <= 0:
+        raise MeasureError("the threshold does not fall with the code")
+    target = lower / upper
+    if target <= 13 / 18:
+        raise MeasureError(f"span ratio {target:.4f} lies at or below 13/18, which no share gives")
+
+    def ratio(share):
+        return math.log(1 + 13 * share) / math.log((1 + 31 * share) / (1 + 13 * share))
+
+    low, high = 1e-9, 100.0
+    if ratio(high) < target:
+        raise MeasureError(f"span ratio {target:.4f} needs a share above {high}")
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if ratio(middle) < target:
+            low = middle
+        else:
+            high = middle
+    share = math.sqrt(low * high)
+    slope = lower / (thermal_voltage(temp_c) * math.log(1 + 13 * share))
+    return vth_code13, slope, share
+
+
+def step_law_threshold(code, offset, slope, share, temp_c, fixed=13):
+    """The step law's threshold (V) at a code, with fixed units into the reference branch."""
+    return offset + slope * thermal_voltage(temp_c) * math.log((1 + fixed * share) / (1 + code * share))
+
+
+def low_frequency_delay(frequencies, phases, within=0.1):
+    """Group delay (s) at low frequency: the least-squares slope of the phase (rad) against angular
+    frequency over the points whose phase lies within the given radians of zero, the lag of a linear
+    stage behind a ramp."""
+    _check(frequencies, phases)
+    points = [(2 * math.pi * f, phase) for f, phase in zip(frequencies, phases) if abs(phase) <= within]
+    if len(points) < 2 or abs(phases[0]) > within:
+        raise MeasureError(f"fewer than two points with a phase within {within} rad at the low end")
+    delay = -sum(omega * phase for omega, phase in points) / sum(omega * omega for omega, _ in points)
+    if delay <= 0:
+        raise MeasureError("the phase leads at low frequency")
+    return delay

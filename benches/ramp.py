@@ -14,13 +14,13 @@ DEAD = 20e-9
 RELEASE = 150e-9
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--code", type=int, choices=range(32), help="this trim code in place of the trimmed one")
-    forced = parser.parse_args().code
-    corner = simulate.Corner()
-    code, vth_mv, ron, gain = simulate.threshold_at(corner, forced)
+def ramp(corner, code, vth_mv, ron, forced=False, dut=None, setup=(), name="ramp", threshold_mv=None):
+    """The drop from its forward peak, set from vth_mv and ron, up through the threshold at 20 mV/us.
+
+    The delay counts from the crossing of threshold_mv (vth_mv when None); dut and setup put another
+    detector on the same stage. Returns the figures in the order that they are printed."""
     vdd = corner.vdd
+    threshold_mv = vth_mv if threshold_mv is None else threshold_mv
 
     # peak current from the high side's on time, slope from the measured on-resistance
     inductance = ron * OUTPUT / SLOPE
@@ -31,14 +31,15 @@ def main():
     crossing_time = off + DEAD + BELOW / SLOPE
     stop = crossing_time + 1.0e-6
 
-    body = simulate.detector(code, waves={"vblank": simulate.pwl(simulate.pulse_points(vdd, [0.0, release]))})
+    body = simulate.detector(code, waves={"vblank": simulate.pwl(simulate.pulse_points(vdd, [0.0, release]))}, dut=dut)
     body += simulate.switching(inductance, [(0, OUTPUT), (stop, OUTPUT)], [START, off], [off + DEAD], vdd)
     times, (sense, flag, blank, node) = simulate.transient(
-        corner, "ramp", body, stop, ["v(sw)-v(swgnd)", "v(zc)", "v(blank)", "v(sw)"])
+        corner, name, body, stop, ["v(sw)-v(swgnd)", "v(zc)", "v(blank)", "v(sw)"], setup=setup)
 
+    figures = {}
     released = measure.crossing(times, blank, vdd / 2, "fall", START)
-    crossed = measure.crossing(times, sense, vth_mv * 1e-3, "rise", released)
-    if forced is None:
+    crossed = measure.crossing(times, sense, threshold_mv * 1e-3, "rise", released)
+    if not forced:
         flagged = measure.crossing(times, flag, vdd / 2, "rise", released)
     else:
         # A forced code need not put the parked stage on the forward side, so zc may pulse at release.
@@ -47,19 +48,40 @@ def main():
             raise measure.MeasureError("zc is high when the drop crosses the threshold")
         flagged = measure.crossing(times, flag, vdd / 2, "rise", crossed)
         pulses = [moment for moment in measure.crossings(times, flag, vdd / 2, "rise", released) if moment < crossed]
-        print(f"release_pulses = {len(pulses)}")
+        figures["release_pulses"] = len(pulses)
     before = [(t, v) for t, v in zip(times, sense) if crossed - 300e-9 <= t <= crossed - 50e-9]
     slope = (before[-1][1] - before[0][1]) / (before[-1][0] - before[0][0])
 
+    figures["slope_mv_per_us"] = slope * 1e-3
+    figures["peak_mv"] = min(v for t, v in zip(times, sense) if t > released) * 1e3
+    figures["sw_min_v"] = min(node)
+    figures["sw_max_v"] = max(node)
+    figures["delay_ns"] = (flagged - crossed) * 1e9
+    low = measure.crossing(times, flag, 0.1 * vdd, "rise", released)
+    high = measure.crossing(times, flag, 0.9 * vdd, "rise", low)
+    figures["rise_ns"] = (high - low) * 1e9
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--code", type=int, choices=range(32), help="this trim code in place of the trimmed one")
+    forced = parser.parse_args().code
+    corner = simulate.Corner()
+    code, vth_mv, ron, gain = simulate.threshold_at(corner, forced)
+    figures = ramp(corner, code, vth_mv, ron, forced is not None)
+
+    if "release_pulses" in figures:
+        print(f"release_pulses = {figures['release_pulses']}")
     print(f"trim_code = {code}")
     print(f"vth_trimmed_mv = {vth_mv:.4f}")
     print(f"ron_ohm = {ron:.4f}")
     print(f"stage1_gain = {gain:.2f}")
-    print(f"slope_mv_per_us = {slope * 1e-3:.3f}")
-    print(f"peak_mv = {min(v for t, v in zip(times, sense) if t > released) * 1e3:.3f}")
-    print(f"sw_min_v = {min(node):.4f}")
-    print(f"sw_max_v = {max(node):.4f}")
-    print(f"delay_ns = {(flagged - crossed) * 1e9:.3f}")
+    print(f"slope_mv_per_us = {figures['slope_mv_per_us']:.3f}")
+    print(f"peak_mv = {figures['peak_mv']:.3f}")
+    print(f"sw_min_v = {figures['sw_min_v']:.4f}")
+    print(f"sw_max_v = {figures['sw_max_v']:.4f}")
+    print(f"delay_ns = {figures['delay_ns']:.3f}")
 
 
 if __name__ == "__main__":

@@ -14,13 +14,12 @@ START = 3e-6
 STOP = START + 6 * (SETTLE + 2) * PERIOD + 3e-6
 
 
-def search(corner):
-    vdd = corner.vdd
-    subprocess.run(["iverilog", "-g2012", "-o", str(corner.folder / "trim_sar"),
-                    str(simulate.ROOT / "rtl" / "trim_sar.sv")], check=True)
+def tester(vdd):
+    """The tester around trim_sar: clock, reset, start and settle count, and the search in Icarus through
+    bridges; it drives the trim sources vt4src to vt0src and reads zc."""
     settle = " ".join(f"settle{bit}" for bit in (3, 2, 1, 0))
     settle_sources = "\n".join(f"vsettle{bit} settle{bit} 0 dc {vdd if SETTLE >> bit & 1 else 0}" for bit in (3, 2, 1, 0))
-    body = simulate.detector(trim_sources=False) + simulate.switch_on_dc() + f"""
+    return f"""
 * tester: 1 MHz clock, reset and start through kit buffers
 vclock clocksrc 0 pulse(0 {vdd} {PERIOD / 2} 2n 2n {PERIOD / 2 - 2e-9} {PERIOD})
 vreset resetsrc 0 {simulate.pwl(simulate.pulse_points(vdd, [RESET_END]))}
@@ -38,6 +37,13 @@ abridgein [clock reset_n start zc {settle}] [dclock dreset dstart dzc ds3 ds2 ds
 asar [dclock dreset dstart dzc ds3 ds2 ds1 ds0] [dt4 dt3 dt2 dt1 dt0 ddone dfail] sarlogic
 abridgeout [dt4 dt3 dt2 dt1 dt0 ddone dfail] [vt4src vt3src vt2src vt1src vt0src donesrc failsrc] fromlogic
 """
+
+
+def search(corner):
+    vdd = corner.vdd
+    subprocess.run(["iverilog", "-g2012", "-o", str(corner.folder / "trim_sar"),
+                    str(simulate.ROOT / "rtl" / "trim_sar.sv")], check=True)
+    body = simulate.detector(trim_sources=False) + simulate.switch_on_dc() + tester(vdd)
     saved = [f"v(vt{bit}src)" for bit in (4, 3, 2, 1, 0)] + ["v(donesrc)", "v(failsrc)", "v(zc)", "v(sw)"]
     times, signals = simulate.transient(corner, "sar", body, STOP, saved, STEP)
     if signals[5][-1] < vdd / 2:

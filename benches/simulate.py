@@ -47,17 +47,19 @@ def preamble(corner):
     ])
 
 
-def detector(code=0b01101, en=1, blank=0, waves=None, trim_sources=True):
+def detector(code=0b01101, en=1, blank=0, waves=None, trim_sources=True, dut=None):
     """The detector on the power stage, with trim, en and blank from alterable sources through kit buffers.
 
-    waves maps a source name (ven, vblank) to a waveform that replaces its level."""
+    waves maps a source name (ven, vblank) to a waveform that replaces its level; dut, lines of SPICE,
+    takes the place of the transistor-level instance xdut."""
+    dut = dut or "xdut vdd vss sw swgnd en blank trim4 trim3 trim2 trim1 trim0 zc bunzcd"
     levels = {f"vt{bit}": code >> bit & 1 for bit in range(5)} if trim_sources else {}
     levels.update(ven=en, vblank=blank)
     waves = waves or {}
     sources = "\n".join(f"{name} {name}src 0 " + waves.get(name, f"dc {{vsup*{level}}}") for name, level in levels.items())
     return f"""
 * the detector comes first, so that every deck of a sample draws the same mismatch for it
-xdut vdd vss sw swgnd en blank trim4 trim3 trim2 trim1 trim0 zc bunzcd
+{dut}
 
 .param vsup=1.8
 vsupply supply 0 dc {{vsup}}
@@ -228,10 +230,12 @@ voutput outsrc 0 {pwl(vout)}
 """
 
 
-def transient(corner, name, body, stop, saved, step=1e-9):
-    """Run a transient at the corner and return the time axis and the saved signals; step is the longest."""
+def transient(corner, name, body, stop, saved, step=1e-9, setup=()):
+    """Run a transient at the corner and return the time axis and the saved signals; step is the longest.
+
+    setup holds control lines that must come first, such as pre_osdi."""
     text = "\n".join([
-        f"* bunzcd {name}", preamble(corner), body, ".control", "set num_threads=1",
+        f"* bunzcd {name}", preamble(corner), body, ".control", *setup, "set num_threads=1",
         f"option temp={corner.temp}", set_supply(corner.vdd), f"tran {step / 2:.6g} {stop:.6g} 0 {step:.6g}",
         f"wrdata {name}.txt " + " ".join(saved), ".endc", ".end"]) + "\n"
     run(corner, name, text)

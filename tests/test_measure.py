@@ -220,3 +220,50 @@ def test_worst_shift_without_levels_or_with_nan_fails():
         measure.worst_shift(float("nan"), [0.5])
     with pytest.raises(measure.MeasureError):
         measure.worst_shift(0.4, [0.5, None])
+
+
+# model parameters
+
+def test_thermal_voltage_at_room_temperature():
+    assert measure.thermal_voltage(27) == pytest.approx(25.865e-3, rel=1e-4)
+    assert measure.thermal_voltage(-40) < measure.thermal_voltage(85)
+
+
+def test_step_law_recovers_its_parameters():
+    offset, slope, share, temp = 0.4e-3, 1.35, 0.03, 27
+    vth = [measure.step_law_threshold(code, offset, slope, share, temp) for code in (0, 13, 31)]
+    assert vth[0] == pytest.approx(12.3e-3, rel=0.05)
+    fitted = measure.step_law(*vth, temp)
+    assert fitted == pytest.approx((offset, slope, share), rel=1e-6)
+
+
+def test_step_law_tells_a_larger_share_and_the_temperature():
+    vth = [measure.step_law_threshold(code, 0.0, 1.2, 0.06, 85) for code in (0, 13, 31)]
+    assert measure.step_law(*vth, 85) == pytest.approx((0.0, 1.2, 0.06), rel=1e-6)
+    _, slope, _ = measure.step_law(*vth, 27)
+    assert slope == pytest.approx(1.2 * 358.15 / 300.15, rel=1e-6)
+
+
+def test_step_law_refuses_a_rising_threshold_or_a_linear_one():
+    with pytest.raises(measure.MeasureError):
+        measure.step_law(-12e-3, 0.0, 12e-3, 27)
+    with pytest.raises(measure.MeasureError):
+        measure.step_law(13e-3, 0.0, -18e-3, 27)
+    with pytest.raises(measure.MeasureError):
+        measure.step_law(float("nan"), 0.0, -12e-3, 27)
+
+
+def test_low_frequency_delay_of_one_and_two_poles():
+    frequencies = [10 ** (3 + index / 20) for index in range(141)]
+    single = [-math.atan(2 * math.pi * f * 20e-9) for f in frequencies]
+    assert measure.low_frequency_delay(frequencies, single) == pytest.approx(20e-9, rel=0.01)
+    double = [-math.atan(2 * math.pi * f * 20e-9) - math.atan(2 * math.pi * f * 8e-9) for f in frequencies]
+    assert measure.low_frequency_delay(frequencies, double) == pytest.approx(28e-9, rel=0.01)
+
+
+def test_low_frequency_delay_refuses_a_lead_or_a_late_start():
+    frequencies = [10 ** (3 + index / 20) for index in range(141)]
+    with pytest.raises(measure.MeasureError):
+        measure.low_frequency_delay(frequencies, [math.atan(2 * math.pi * f * 20e-9) for f in frequencies])
+    with pytest.raises(measure.MeasureError):
+        measure.low_frequency_delay(frequencies, [-math.pi / 2] * 141)

@@ -92,3 +92,7 @@ These miss a figure of the plan's budgets but no row of the specification, so th
 
 **Flag pulse short of half the supply at ff_hot.** In the same run the fourth cycle at ff_hot counted no flag edge, though the switch opened at −0.62 mV. The controller's latch clears `zc` within about 1.5 ns, and `zc` peaked at 0.990 V against the 0.99 V at which the bench counted it, while the load inverter's output fell to 0.17 V and reset the latch. The bench now counts the flag at the load inverter's output, as the controller receives it.
 
+
+## Model
+
+**Model too fast on the ramp.** With each pole taken from its stage's 3 dB corner in `.ac`, the model flagged in 50.7 ns against 59.8 ns for the transistors at tt, 15.3 % apart. Stage 1 carries more than one pole (the input path and the feedthrough from `sw` to `d1`), so its corner gives 29 ns while its group delay at low frequency, the lag of a linear stage behind a ramp, is 33 ns. Each pole is now that group delay, which gives 57.7 ns and 3.6 %. The waveforms still differ inside the chain: the model's stage 2 lags by about 8 ns more than gain2 does, and its output edge follows about 11 ns sooner than the flag leaves gain2's sense inverter, so the two errors largely cancel at tt.
