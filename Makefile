@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists function test pytest signoff crossings clean layout plot
+.PHONY: all netlists function test pytest signoff crossings datasheet clean layout plot
 
 all: netlists layout model function
 
@@ -58,6 +58,13 @@ signoff: netlists layout | build
 CROSSINGS_OUT ?= build/crossings
 crossings: netlists layout | build
 	python3 benches/crossings.py --out $(CROSSINGS_OUT)
+
+# Sweeps for the datasheet's plots, outside CI; rewrites doc/threshold.png and doc/delay.png
+DATASHEET_OUT ?= build/datasheet
+datasheet: netlists layout | build
+	signoff sim signoff/bunzcd.toml threshold --corner tt --at temp=-40,-10,27,55,85 --samples 6 --out $(DATASHEET_OUT)/threshold
+	signoff sim benches/datasheet.toml slopes --corner tt,ss_cold,ff_hot --out $(DATASHEET_OUT)/slopes
+	python3 benches/plots.py $(DATASHEET_OUT)/threshold $(DATASHEET_OUT)/slopes --doc doc
 
 build build/xschem:
 	mkdir -p $@

@@ -14,8 +14,8 @@ DEAD = 20e-9
 RELEASE = 150e-9
 
 
-def ramp(corner, code, vth_mv, ron, forced=False, dut=None, setup=(), name="ramp", threshold_mv=None):
-    """The drop from its forward peak, set from vth_mv and ron, up through the threshold at 20 mV/us.
+def ramp(corner, code, vth_mv, ron, forced=False, dut=None, setup=(), name="ramp", threshold_mv=None, slope=SLOPE):
+    """The drop from its forward peak, set from vth_mv and ron, up through the threshold at slope (V/s).
 
     The delay counts from the crossing of threshold_mv (vth_mv when None); dut and setup put another
     detector on the same stage. Returns the figures in the order that they are printed."""
@@ -23,12 +23,12 @@ def ramp(corner, code, vth_mv, ron, forced=False, dut=None, setup=(), name="ramp
     threshold_mv = vth_mv if threshold_mv is None else threshold_mv
 
     # peak current from the high side's on time, slope from the measured on-resistance
-    inductance = ron * OUTPUT / SLOPE
+    inductance = ron * OUTPUT / slope
     peak = (BELOW - vth_mv * 1e-3) / ron
     on_time = peak * inductance / (vdd - OUTPUT)
     off = START + on_time
     release = off + DEAD + RELEASE
-    crossing_time = off + DEAD + BELOW / SLOPE
+    crossing_time = off + DEAD + BELOW / slope
     stop = crossing_time + 1.0e-6
 
     body = simulate.detector(code, waves={"vblank": simulate.pwl(simulate.pulse_points(vdd, [0.0, release]))}, dut=dut)
@@ -49,10 +49,12 @@ def ramp(corner, code, vth_mv, ron, forced=False, dut=None, setup=(), name="ramp
         flagged = measure.crossing(times, flag, vdd / 2, "rise", crossed)
         pulses = [moment for moment in measure.crossings(times, flag, vdd / 2, "rise", released) if moment < crossed]
         figures["release_pulses"] = len(pulses)
-    before = [(t, v) for t, v in zip(times, sense) if crossed - 300e-9 <= t <= crossed - 50e-9]
-    slope = (before[-1][1] - before[0][1]) / (before[-1][0] - before[0][0])
+    # slope over the ramp's last stretch, clear of the release on a steep ramp
+    span = BELOW / slope
+    before = [(t, v) for t, v in zip(times, sense) if crossed - min(300e-9, 0.3 * span) <= t <= crossed - min(50e-9, 0.05 * span)]
+    measured = (before[-1][1] - before[0][1]) / (before[-1][0] - before[0][0])
 
-    figures["slope_mv_per_us"] = slope * 1e-3
+    figures["slope_mv_per_us"] = measured * 1e-3
     figures["peak_mv"] = min(v for t, v in zip(times, sense) if t > released) * 1e3
     figures["sw_min_v"] = min(node)
     figures["sw_max_v"] = max(node)
