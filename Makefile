@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists function test pytest signoff crossings datasheet clean layout plot
+.PHONY: all netlists function test pytest signoff crossings converter datasheet clean layout plot
 
 all: netlists layout model function
 
@@ -58,6 +58,13 @@ signoff: netlists layout | build
 CROSSINGS_OUT ?= build/crossings
 crossings: netlists layout | build
 	python3 benches/crossings.py --out $(CROSSINGS_OUT)
+
+# Converter record on the model at tt, -40, 27 and 85 C; rewrites doc/converter.md and doc/converter.png.
+# The plot needs matplotlib (python3 -m pip install matplotlib).
+CONVERTER_OUT ?= build/converter
+converter: netlists layout | build
+	python3 model/converter.py --out $(CONVERTER_OUT)
+	python3 model/converter_plot.py $(CONVERTER_OUT)/record.csv doc/converter.png
 
 # Sweeps for the datasheet's plots, outside CI; rewrites doc/threshold.png and doc/delay.png
 DATASHEET_OUT ?= build/datasheet

@@ -96,3 +96,9 @@ These miss a figure of the plan's budgets but no row of the specification, so th
 ## Model
 
 **Model too fast on the ramp.** With each pole taken from its stage's 3 dB corner in `.ac`, the model flagged in 50.7 ns against 59.8 ns for the transistors at tt, 15.3 % apart. Stage 1 carries more than one pole (the input path and the feedthrough from `sw` to `d1`), so its corner gives 29 ns while its group delay at low frequency, the lag of a linear stage behind a ramp, is 33 ns. Each pole is now that group delay, which gives 57.7 ns and 3.6 %. The waveforms still differ inside the chain: the model's stage 2 lags by about 8 ns more than gain2 does, and its output edge follows about 11 ns sooner than the flag leaves gain2's sense inverter, so the two errors largely cancel at tt.
+
+## Converter record
+
+**Ringing counted as undelivered charge.** Counting all forward inductor current after S2 and S4 opened gave 20 pC per cycle with the detector, which never cuts early. The positive lobes of the ringing after the turn-off were being counted. The record now counts forward current only in the first 300 ns after the turn-off command.
+
+**Timestep failures at the switch edges.** With ngspice's `sw` switches, the timer run stopped at its first early turn-off (timestep too small), and Gear integration stopped at the turn-on of S2 and S4. The switches are now conductances that move on a log scale as the gate crosses 0.9 V, on trapezoidal integration. The run still stopped within a few cycles while an integrator took `i(vstore) * v(vout)` as its current, and ran clean once that product was removed. The record now integrates the stored charge and takes the energy as each cycle's charge at its mean `vout`.
