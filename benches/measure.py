@@ -235,3 +235,15 @@ def low_frequency_delay(frequencies, phases, within=0.1):
     if delay <= 0:
         raise MeasureError("the phase leads at low frequency")
     return delay
+
+
+def peaking(magnitudes):
+    """Largest magnitude of a frequency response over its first (lowest-frequency) one; 1 when it never rises."""
+    for value in magnitudes:
+        if not isinstance(value, (int, float)) or math.isnan(value) or math.isinf(value):
+            raise MeasureError(f"not a finite number: {value!r}")
+    if len(magnitudes) < 2:
+        raise MeasureError("fewer than two points")
+    if magnitudes[0] <= 0 or min(magnitudes) < 0:
+        raise MeasureError("a magnitude is negative or the first is not positive")
+    return max(magnitudes) / magnitudes[0]

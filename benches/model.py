@@ -16,6 +16,12 @@ PARK_UNITS = 10
 # voutput moves the drop by about 0.44 of itself, so this is about 110 mV either side
 FAR = 0.25
 
+# Stage 1's .ac is taken 1 mV of voutput (about 0.44 mV of drop) below the balance point, where gain2's
+# sense inverter and the flag rest at their rails. At the balance point they are linear, and their crowbar
+# current through the supply and ground resistors and outb's swing on pbias feed back into d1 and dr.
+QUIET = 1e-3
+PEAKING = 1.02
+
 # output edge after the wake-up, then supply current windows with en high and low
 RELEASE = 8e-6
 ENABLED = (10e-6, 14e-6)
@@ -36,7 +42,7 @@ def compile_model(folder):
 
 
 def stage_deck(corner):
-    """Trim, thresholds at codes 0, 13 and 31, then .ac and the swings at the trimmed code's balance point."""
+    """Trim, thresholds at codes 0, 13 and 31, then .ac and the swings about the trimmed code's balance point."""
     vdd = corner.vdd
     lines = ["* bunzcd model parameters: step law, stage gains and poles, swings", simulate.preamble(corner),
              simulate.detector(), simulate.switch_on_dc(), ".control", "set num_threads=1",
@@ -46,17 +52,27 @@ def stage_deck(corner):
     lines += simulate.trimmed_code_lines(vdd)
     lines += simulate.threshold_lines(None, vdd, "vthbalance")
 
-    # small signal at the balance point that the bisection left on voutput
+    # stage 2 at the balance point that the bisection left on voutput
     lines += [
         "let trip = v(xdut.xgain2.out)", 'echo "trip = $&trip"',
         "set balance = $midv",
         "alter voutput acmag = 1",
         "ac dec 20 1k 10g",
-        "let stage1 = mag((v(xdut.d1) - v(xdut.dr)) / (v(sw) - v(swgnd)))",
         "let stage2 = mag(v(xdut.xgain2.out) / (v(xdut.d1) - v(xdut.dr)))",
-        "let phase1 = cph((v(xdut.d1) - v(xdut.dr)) / (v(sw) - v(swgnd)))",
         "let phase2 = cph(v(xdut.xgain2.out) / (v(xdut.d1) - v(xdut.dr)))",
-        "wrdata stages.txt stage1 stage2 phase1 phase2",
+        "wrdata stages.txt stage2 phase2",
+        "alter voutput acmag = 0",
+    ]
+
+    # stage 1 just below the balance point, with the flag at rest
+    lines += [
+        f"let quiet = $balance - {QUIET}", 'set quietv = "$&quiet"', "alter voutput dc = $quietv", "op",
+        "let quietflag = v(zc)", 'echo "quietflag = $&quietflag"',
+        "alter voutput acmag = 1",
+        "ac dec 20 1k 10g",
+        "let stage1 = mag((v(xdut.d1) - v(xdut.dr)) / (v(sw) - v(swgnd)))",
+        "let phase1 = cph((v(xdut.d1) - v(xdut.dr)) / (v(sw) - v(swgnd)))",
+        "wrdata stage1.txt stage1 phase1",
         "alter voutput acmag = 0",
     ]
 
@@ -72,7 +88,7 @@ def stage_deck(corner):
 
 
 def stage_parameters(corner):
-    names = ["vth0", "vth31", f"vth{NOMINAL}", "vthbalance", "trip", "senselow", "sensehigh",
+    names = ["vth0", "vth31", f"vth{NOMINAL}", "vthbalance", "trip", "quietflag", "senselow", "sensehigh",
              "stage1low", "stage1high", "stage2low", "stage2high"]
     values = measure.figures(simulate.run(corner, "stages", stage_deck(corner)), names)
     offset, slope, share = measure.step_law(values["vth0"] * 1e-3, values[f"vth{NOMINAL}"] * 1e-3,
@@ -81,14 +97,21 @@ def stage_parameters(corner):
         measure.step_law_threshold(0, 0.0, slope, share, corner.temp, NOMINAL)
     if not values["senselow"] < values["vthbalance"] < values["sensehigh"]:
         raise measure.MeasureError("the far points do not lie either side of the threshold")
+    if values["quietflag"] > 0.1 * corner.vdd:
+        raise measure.MeasureError(f"zc is {values['quietflag']:.3f} V below the balance point, not at rest")
 
     # Each pole is the stage's group delay at low frequency, the lag of a linear stage behind a ramp,
-    # because stage 1 carries more than one pole and its 3 dB corner understates that lag.
-    frequencies, (stage1, stage2, phase1, phase2) = measure.table(corner.folder / "stages.txt", 4)
+    # because stage 1 carries more than one pole and its 3 dB corner understates that lag. A response
+    # that peaks has a feedback path in it and would give too short a lag, so it stops the bench.
+    frequencies1, (stage1, phase1) = measure.table(corner.folder / "stage1.txt", 2)
+    frequencies2, (stage2, phase2) = measure.table(corner.folder / "stages.txt", 2)
+    for name, magnitudes in (("stage 1", stage1), ("stage 2", stage2)):
+        if measure.peaking(magnitudes) > PEAKING:
+            raise measure.MeasureError(f"{name} peaks {measure.peaking(magnitudes):.3f} times its gain at low frequency")
     return {
         "n_slope": slope, "unit_share": share, "offset": offset, "park": park,
-        "a1": stage1[0], "tau1": measure.low_frequency_delay(frequencies, phase1), "lo1": values["stage1low"], "hi1": values["stage1high"],
-        "a2": stage2[0], "tau2": measure.low_frequency_delay(frequencies, phase2), "lo2": values["stage2low"] - values["trip"], "hi2": values["stage2high"] - values["trip"],
+        "a1": stage1[0], "tau1": measure.low_frequency_delay(frequencies1, phase1), "lo1": values["stage1low"], "hi1": values["stage1high"],
+        "a2": stage2[0], "tau2": measure.low_frequency_delay(frequencies2, phase2), "lo2": values["stage2low"] - values["trip"], "hi2": values["stage2high"] - values["trip"],
     }
 
 

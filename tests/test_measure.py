@@ -267,3 +267,24 @@ def test_low_frequency_delay_refuses_a_lead_or_a_late_start():
         measure.low_frequency_delay(frequencies, [math.atan(2 * math.pi * f * 20e-9) for f in frequencies])
     with pytest.raises(measure.MeasureError):
         measure.low_frequency_delay(frequencies, [-math.pi / 2] * 141)
+
+
+def test_peaking_of_a_pole_and_of_a_resonance():
+    frequencies = [10 ** (3 + index / 20) for index in range(141)]
+    pole = [23 / abs(1 + 2j * math.pi * f * 30e-9) for f in frequencies]
+    assert measure.peaking(pole) == pytest.approx(1.0)
+    natural = 2 * math.pi * 3e6
+    resonance = [1 / abs(1 - (2 * math.pi * f / natural) ** 2 + 1j * (2 * math.pi * f / natural)) for f in frequencies]
+    assert measure.peaking(resonance) == pytest.approx(2 / math.sqrt(3), rel=0.01)
+
+
+def test_peaking_counts_a_rise_wherever_it_lies():
+    assert measure.peaking([2.0, 1.0, 1.0]) == pytest.approx(1.0)
+    assert measure.peaking([1.0, 2.0, 1.0]) == pytest.approx(2.0)
+    assert measure.peaking([1.0, 1.0, 2.0]) == pytest.approx(2.0)
+
+
+def test_peaking_refuses_garbled_magnitudes():
+    for magnitudes in ([1.0], [], [1.0, float("nan")], [0.0, 1.0], [1.0, -0.5], [1.0, "2"]):
+        with pytest.raises(measure.MeasureError):
+            measure.peaking(magnitudes)

@@ -97,6 +97,8 @@ These miss a figure of the plan's budgets but no row of the specification, so th
 
 **Model too fast on the ramp.** With each pole taken from its stage's 3 dB corner in `.ac`, the model flagged in 50.7 ns against 59.8 ns for the transistors at tt, 15.3 % apart. Stage 1 carries more than one pole (the input path and the feedthrough from `sw` to `d1`), so its corner gives 29 ns while its group delay at low frequency, the lag of a linear stage behind a ramp, is 33 ns. Each pole is now that group delay, which gives 57.7 ns and 3.6 %. The waveforms still differ inside the chain: the model's stage 2 lags by about 8 ns more than gain2 does, and its output edge follows about 11 ns sooner than the flag leaves gain2's sense inverter, so the two errors largely cancel at tt.
 
+**Stage 1 peaking at 85 C.** Across temperature with the poles from the balance point, the model flagged in 64.9, 57.7 and 29.9 ns against 60.4, 59.8 and 61.7 ns for the transistors at -40, 27 and 85 C (7.4, 3.6 and 51.6 %). At 85 C stage 1 rose from 21.85 at 1 kHz to 25.9 at 3.16 MHz, and its group delay fell to 8.35 ns. The cause is the balance point itself. The bisection leaves zc wherever its last step lands, and at 85 C that was 0.97 V, so gain2's sense inverter, the NOR and the flag load's inverter were all linear, with about 9e4 V/V from the drop to zc. Their crowbar current through the bench's 1 ohm supply and ground resistors moved vdd and vss by 9 V/V of drop (0.9 V/V at 27 C, where zc was 0.16 V), and outb's swing reaches pbias through the load device. Both come back into d1 and dr, so the loop through the output stage was measured as part of stage 1. On the ramp the output stage is linear for only a few nanoseconds of the delay. The response was flat again once voutput was 1 mV (about 0.44 mV of drop) below the balance point, where outb and zc sit at their rails and stage 1 keeps its gain. Stage 1's gain and pole are now taken there, stage 2's stay at the balance point, and the bench stops if either response peaks by more than 2 %. The model now flags in 57.8, 55.1 and 53.8 ns (4.3, 7.9 and 12.8 %). It is fast at every temperature and more so when hot, because the sense inverter's own delay is not in the model.
+
 ## Converter record
 
 **Ringing counted as undelivered charge.** Counting all forward inductor current after S2 and S4 opened gave 20 pC per cycle with the detector, which never cuts early. The positive lobes of the ringing after the turn-off were being counted. The record now counts forward current only in the first 300 ns after the turn-off command.
