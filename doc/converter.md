@@ -9,33 +9,33 @@ A 1.0 V Thevenin source behind 100 kohm stands for the rectified wind harvester,
 
 The detector model senses S2 (`sw` at its drain, `swgnd` at its source) with its own 1.8 V supply and `en` held high. The controller turns S2 and S4 off on the rising edge of `zc` through a gate delay of 10 ns, and `blank` stays high while S2 is off. It falls 50 ns after the turn-on command, once the switch is fully on, and rises 1 ns after the turn-off command, ahead of the switch. The trim code is 12 (01100), the highest code whose model threshold at 27 C lies above zero, as the production search picks it.
 
-The timer replaces `zc` with a fixed delay from the turn-on command. It is sized at 27 C from the detector run, as the mean time that S2 conducted forward current there (3.6473 us), so that at 27 C it opens the switches at zero current. At the other temperatures this time is scaled by the delay of a kit delay cell (`model/delay_cell.sp`, a 1.25 Mohm res_high_po charging 5 pF of MIM capacitor into a kit inverter, at tt), whose delay relative to 27 C is 0.9245 at -40 C, 1.0000 at 27 C, 1.0758 at 85 C.
+The timer replaces `zc` with a fixed delay from the turn-on command. It is sized at 27 C from the detector run, as the mean time that S2 conducted forward current there (3.6407 us), so that at 27 C it opens the switches at zero current. At the other temperatures this time is scaled by the delay of a kit delay cell (`model/delay_cell.sp`, a 1.25 Mohm res_high_po charging 5 pF of MIM capacitor into a kit inverter, at tt), whose delay relative to 27 C is 0.9245 at -40 C, 1.0000 at 27 C, 1.0758 at 85 C.
 
 ## Results
 
 | Temperature (C) | Turn-off | Reverse charge (pC/cycle) | Undelivered charge (pC/cycle) | Delivered charge (nC/cycle) | Energy delivered (nJ/cycle) | S2 on-resistance (ohm) |
 |---|---|---|---|---|---|---|
-| -40 | detector | 46.34 | 0.00 | 17.390 | 43.55 | 3.003 |
-| -40 | timer | 0.00 | 90.57 | 17.240 | 43.46 | 3.003 |
-| 27 | detector | 29.01 | 0.00 | 16.812 | 42.14 | 3.863 |
-| 27 | timer | 0.33 | 0.01 | 16.805 | 42.19 | 3.863 |
-| 85 | detector | 14.44 | 0.00 | 16.385 | 41.05 | 4.530 |
-| 85 | timer | 133.43 | 0.00 | 16.391 | 40.76 | 4.530 |
+| -40 | detector | 43.17 | 0.00 | 17.387 | 43.56 | 3.003 |
+| -40 | timer | 0.00 | 93.83 | 17.235 | 43.45 | 3.003 |
+| 27 | detector | 27.98 | 0.00 | 16.811 | 42.14 | 3.863 |
+| 27 | timer | 0.27 | 0.09 | 16.804 | 42.19 | 3.863 |
+| 85 | detector | 21.51 | 0.00 | 16.379 | 41.01 | 4.530 |
+| 85 | timer | 127.31 | 0.00 | 16.395 | 40.78 | 4.530 |
 
-Over the three temperatures the detector loses at most 46.3 pC per cycle and the timer 133.4 pC. The timer loses nothing at 27 C, where it was sized, and the detector loses there what flows back during its own delay and the gate delay. Away from 27 C the delay cell's drift moves the timer's turn-off by up to 276 ns, early when cold and late when hot.
+Over the three temperatures the detector loses at most 43.2 pC per cycle and the timer 127.3 pC. The timer loses nothing at 27 C, where it was sized, and the detector loses there what flows back during its own delay and the gate delay. Away from 27 C the delay cell's drift moves the timer's turn-off by up to 276 ns, early when cold and late when hot.
 
 The reverse charge is the charge that flows back from the output through S4, the inductor and S2 while they are still on after the inductor current has reversed. The undelivered charge is the charge that the inductor still carried forward when S2 and S4 opened early, which then reaches the output through the body diodes. Both are averaged over the 1000 cycles, as are the charge delivered while S2 and S4 were on and the energy that reached the storage capacitor. The storage capacitor moved by at most 3.7 mV over a record.
 
 Each run is one transient of the whole record under ngspice's own timestep control (reltol 1e-4, steps of at most 1 ms), with no cycle extrapolated. A 20-cycle run at 27 C that forced 1 ns steps over the end of each delivery gave a reverse charge about 1 % lower.
 
-The figures come from the model, whose parameters the model bench measures at tt at each temperature from block simulations of the schematic bias, blanking and gain2 and the extracted frontend. The switches' on-resistance is the bench's measurement of the kit power switch at the same temperature. Nothing was run at the other process corners, at other supplies or on mismatch samples. The detector's figures carry the model's own delay error, largest at 85 C, where the model flags 52 % sooner than the transistors, so the reverse charge there is optimistic. The model bench gives these flag delays on its 20 mV/us ramp:
+The figures come from the model, whose parameters the model bench measures at tt at each temperature from block simulations of the schematic bias, blanking and gain2 and the extracted frontend. The switches' on-resistance is the bench's measurement of the kit power switch at the same temperature. Nothing was run at the other process corners, at other supplies or on mismatch samples. The detector's figures carry the model's own delay error, largest at 85 C, where the model flags 13 % sooner than the transistors, so the reverse charge there is optimistic. The model bench gives these flag delays on its 20 mV/us ramp:
 
 | Temperature (C) | Model (ns) | Transistors (ns) |
 |---|---|---|
-| -40 | 64.9 | 60.4 |
-| 27 | 57.7 | 59.8 |
-| 85 | 29.9 | 61.7 |
+| -40 | 57.8 | 60.4 |
+| 27 | 55.1 | 59.8 |
+| 85 | 53.8 | 61.7 |
 
 The detector's own supply current is not charged to the converter, because `en` is held high throughout the record. The model bench reported these rows of its own in the same run:
 
-- row model_delay_agreement, missed on the schematic: 51.55 % (at most 15) at tt temp=85.0; 3 values from 3.59 to 51.55, 1 outside
+- row model_delay_agreement, met on the schematic: 12.81 % (at most 15) at tt temp=85.0; 3 values from 4.3 to 12.81
