@@ -64,7 +64,7 @@ The plan was reviewed before any circuit was designed. The table keeps each find
 Review of the first cut and of the plan for the drawn core
 ----------------------------------------------------------
 
-The first cut was read again as a designer would, with runs of its benches, and the plan for the drawn core was then read without simulation. Findings R1 to R9 came out of those two readings; R6 to R8 amend R1 and R2. The runs named below are the whole ``signoff run signoff/bunzcd.toml`` and ``signoff run signoff/frontend.toml`` that ``.ci/run`` makes, on the extracted frontend with the other cells as schematics, and ``make crossings``; the README gives their figures.
+The first cut was read again as a designer would, with runs of its benches, and the plan for the drawn core was then read without simulation. Findings R1 to R9 came out of those two readings; R6 to R8 amend R1 and R2. R10 and R11 came out of a reading of the plan for the model, the trim logic's bench and flow, and the last faults. The runs named below are the whole ``signoff run signoff/bunzcd.toml`` and ``signoff run signoff/frontend.toml`` that ``.ci/run`` makes, on the extracted frontend with the other cells as schematics, and ``make crossings``; the README gives their figures.
 
 .. list-table::
    :header-rows: 1
@@ -129,3 +129,15 @@ The first cut was read again as a designer would, with runs of its benches, and 
      - a pfet_01v8_lvt cascode per group, gate on ``dr``, between the group net and its steering pair; group tracks 1.2 µm apart
      - frontend bench, ``cd1_code0_ff``, ``cd1_code13_ff`` and ``cd1_code31_ff``; ``make crossings``, ramp at code 31 at ss_cold
      - partly: the extraction gives 49 to 74 fF against the plan's 40 fF budget, so the budget is missed, but no row fails: the ramp delay is at most 71.7 ns at the three corners and 70.0 ns at code 31 at ss_cold
+   * - R10
+     - once the frontend is drawn, every bench simulates its extraction, so a circuit fault patched into the cgstage or trimdac schematic changes nothing and goes uncaught
+     - moderate
+     - the circuit fault that moves a figure of the model is planted in the bias, which stays schematic: ``bias_resistor_half`` draws R1 at half its length, so every bias current doubles. gain2's tail at a quarter of its width was tried first and fails no row (77.6 ns of ramp delay at tt and 87.1 ns at ss_cold, against 100 ns), so it was not kept
+     - ``[[fault]]`` on row ``supply_current``; the model bench's ``param_idd`` moves from 8.20 to 14.63 µA with the fault (a run of the model bench on a patched copy at tt)
+     - passes: the fault fails ``supply_current``
+   * - R11
+     - the plan allowed 40 minutes of CI where the specification aims at 30
+     - moderate
+     - 30 minutes on 8 cores for the whole of CI, with the model, logic and flow benches and four faults
+     - ``.ci/run`` on a clean clone
+     - passes: 18.5 minutes on 8 cores on a clean clone of fe5242f with an empty HOME, SIGNOFF PASS on both configurations
