@@ -124,11 +124,8 @@ def supply_current(corner, code):
     dut = "vmeter vdd vddut dc 0\nxdut vddut vss sw swgnd en blank trim4 trim3 trim2 trim1 trim0 zc bunzcd"
     enable = simulate.pwl([(0, vdd), (EN_FALL, vdd), (EN_FALL + 2e-9, 0)])
     blank = simulate.pwl(simulate.pulse_points(vdd, [0.0, RELEASE]))
-    stage = simulate.switch_on_dc()
-    if stage.count("voutput outsrc 0 dc 0") != 1:
-        raise measure.MeasureError("the power stage no longer sets voutput as expected")
     body = simulate.detector(code, waves={"ven": enable, "vblank": blank}, dut=dut)
-    body += stage.replace("voutput outsrc 0 dc 0", "voutput outsrc 0 dc 50m")
+    body += simulate.switch_on_dc(output="dc 50m")
     times, (current, flag) = simulate.transient(corner, "supply", body, DISABLED[1], ["i(vmeter)", "v(zc)"],
                                                 step=10e-9)
     low = measure.crossing(times, flag, 0.1 * vdd, "rise", RELEASE)

@@ -14,34 +14,20 @@ HOLD = 2e-6
 AFTER = 1.5e-6
 CHECK = 0.5e-6
 
-SUPPLY = "vsupply supply 0 dc {vsup}"
-
-
 def body(code, ron, vth_mv, phase=None):
     """Low side on throughout; the drop is held below the threshold, then the inductor current decays.
 
     The ripple sits on the supply source, so it reaches the pin through the deck's 1 ohm."""
-    text = simulate.detector(code)
-    if SUPPLY not in text:
-        raise measure.MeasureError("the detector deck has no supply source to put the ripple on")
+    supply = "dc {vsup}"
     if phase is not None:
-        text = text.replace(SUPPLY, SUPPLY + f" sin({{vsup}} {RIPPLE:g} {FREQUENCY:g} 0 0 {phase:.4f})")
+        supply += f" sin({{vsup}} {RIPPLE:g} {FREQUENCY:g} 0 0 {phase:.4f})"
 
     # output level that holds the drop BELOW under the threshold, then the ramp's output
     inductance = ron * OUTPUT / SLOPE
     start = vth_mv * 1e-3 - BELOW
     held = start * (0.1 + ron) / ron
     vout = [(0, held), (HOLD, held), (HOLD + 2e-9, OUTPUT), (HOLD + 1, OUTPUT)]
-    return text + f"""
-vls lssrc 0 dc {{vsup}}
-vhs hssrc 0 dc 0
-xls vdd vss lssrc ls_on logic_in
-xhs vdd vss hssrc hs_on logic_in
-xpower vin 0 drain ls_on hs_on power_stage
-lind drain vout {inductance:.6g}
-routput vout outsrc 0.1
-voutput outsrc 0 {simulate.pwl(vout)}
-"""
+    return simulate.detector(code, supply=supply) + simulate.switch_on_dc(f"{inductance:.6g}", 0.1, simulate.pwl(vout))
 
 
 def trip(corner, name, text, stop):

@@ -47,11 +47,11 @@ def preamble(corner):
     ])
 
 
-def detector(code=0b01101, en=1, blank=0, waves=None, trim_sources=True, dut=None):
+def detector(code=0b01101, en=1, blank=0, waves=None, trim_sources=True, dut=None, supply="dc {vsup}"):
     """The detector on the power stage, with trim, en and blank from alterable sources through kit buffers.
 
     waves maps a source name (ven, vblank) to a waveform that replaces its level; dut, lines of SPICE,
-    takes the place of the transistor-level instance xdut."""
+    takes the place of the transistor-level instance xdut; supply is the supply source's value."""
     dut = dut or "xdut vdd vss sw swgnd en blank trim4 trim3 trim2 trim1 trim0 zc bunzcd"
     levels = {f"vt{bit}": code >> bit & 1 for bit in range(5)} if trim_sources else {}
     levels.update(ven=en, vblank=blank)
@@ -62,7 +62,7 @@ def detector(code=0b01101, en=1, blank=0, waves=None, trim_sources=True, dut=Non
 {dut}
 
 .param vsup=1.8
-vsupply supply 0 dc {{vsup}}
+vsupply supply 0 {supply}
 rsupply supply vdd 1
 vinput vin 0 dc {{vsup}}
 
@@ -107,17 +107,18 @@ def run(corner, name, text):
     return log
 
 
-def switch_on_dc():
-    """Low side on, high side off, current set by the converter output through 5 ohm and the inductor."""
-    return """
-vls lssrc 0 dc {vsup}
+def switch_on_dc(inductance="100u", resistance=5, output="dc 0"):
+    """Low side on, high side off, current set by the converter output (the value of voutput) through
+    the resistance and the inductor."""
+    return f"""
+vls lssrc 0 dc {{vsup}}
 vhs hssrc 0 dc 0
 xls vdd vss lssrc ls_on logic_in
 xhs vdd vss hssrc hs_on logic_in
 xpower vin 0 drain ls_on hs_on power_stage
-lind drain vout 100u
-routput vout outsrc 5
-voutput outsrc 0 dc 0
+lind drain vout {inductance}
+routput vout outsrc {resistance}
+voutput outsrc 0 {output}
 """
 
 
