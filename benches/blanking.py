@@ -142,8 +142,16 @@ def largest_across(terminals):
 
 # cases
 
-def case(corner, code, vth_mv, ron, name, release, overdrive_mv=None, en=1, reverse=False, held=False):
-    """One blanked switch-off and turn-on; release is the time at which the blank source falls.
+def blanking_devices(corner):
+    """Each device of the blanking cell in the detector deck, with its terminal nodes."""
+    bench_line = next(line for line in simulate.detector().splitlines() if line.startswith("xdut "))
+    netlists = [open(corner.netlist).read(), (simulate.ROOT / "spice" / "bunzcd.spice").read_text()]
+    return devices(subcircuits(*netlists), bench_line, PATH)
+
+
+def case(corner, listed, code, vth_mv, ron, name, release, overdrive_mv=None, en=1, reverse=False, held=False):
+    """One blanked switch-off and turn-on, with the gates of the listed devices recorded; release is the
+    time at which the blank source falls.
 
     overdrive_mv puts the drop at release that far above the threshold (None holds the forward current). A reverse case opens the high side
     with REVERSE flowing into vin and stays blanked."""
@@ -176,9 +184,6 @@ def case(corner, code, vth_mv, ron, name, release, overdrive_mv=None, en=1, reve
     body += "\n.option method=gear\n"
     body += simulate.switching(inductance, vout, [HIGH_START, HIGH_STOP], [turn_on], vdd)
 
-    bench_line = next(line for line in body.splitlines() if line.startswith("xdut "))
-    netlists = [open(corner.netlist).read(), (simulate.ROOT / "spice" / "bunzcd.spice").read_text()]
-    listed = devices(subcircuits(*netlists), bench_line, PATH)
     nodes = sorted({node for _, *terminals in listed for node in terminals})
     saved = ["v(sw)-v(swgnd)", "v(zc)", "v(blank)", "v(ls_on)"] + [f"v({node})" for node in nodes]
     times, (sense, flag, blank, driver, *waves_out) = simulate.transient(corner, name, body, stop, saved)
@@ -222,10 +227,11 @@ def path_resistance(corner):
 def main():
     corner = simulate.Corner()
     code, vth_mv, ron, _ = simulate.threshold_at(corner)
-    late = {name: case(corner, code, vth_mv, ron, name, RELEASE, overdrive) for name, overdrive in CASES.items()}
-    early = case(corner, code, vth_mv, ron, "early", HIGH_STOP + DEAD + EARLY)
-    reverse = {f"reverse_en{en}": case(corner, code, vth_mv, ron, f"reverse_en{en}", RELEASE, en=en, reverse=True,
-                                       held=True) for en in (1, 0)}
+    listed = blanking_devices(corner)
+    late = {name: case(corner, listed, code, vth_mv, ron, name, RELEASE, overdrive) for name, overdrive in CASES.items()}
+    early = case(corner, listed, code, vth_mv, ron, "early", HIGH_STOP + DEAD + EARLY)
+    reverse = {f"reverse_en{en}": case(corner, listed, code, vth_mv, ron, f"reverse_en{en}", RELEASE, en=en,
+                                       reverse=True, held=True) for en in (1, 0)}
     results = {**late, "early": early, **reverse}
     path, replica = path_resistance(corner)
 
