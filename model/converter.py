@@ -15,6 +15,10 @@ from concurrent.futures import ThreadPoolExecutor
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 MODEL = ROOT / "model"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure  # noqa: E402
+from model import compile_model  # noqa: E402
 
 TEMPERATURES = (-40.0, 27.0, 85.0)
 TRIM_TEMP = 27.0
@@ -36,7 +40,6 @@ PARAMETERS = ("n_slope", "unit_share", "offset", "park", "a1", "tau1", "lo1", "h
               "tau_out", "idd", "idd_off")
 COLUMNS = ("forward", "forward_time", "reverse", "undelivered", "stored", "vout", "vin")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_-]*)\s*=\s*(\S+)\s*$")
-BOLTZMANN_OVER_Q = 8.617333262e-5
 SIMULATOR_FAILURES = re.compile(r"(error|aborted|timestep too small|singular matrix|no such vector|could not find)",
                                 re.IGNORECASE)
 
@@ -115,9 +118,7 @@ def delay_error(delays):
 
 def threshold(card, code, temp):
     """The model's threshold (V) at a code, by its own equation."""
-    thermal = BOLTZMANN_OVER_Q * (temp + 273.15)
-    share = card["unit_share"]
-    return card["offset"] + card["n_slope"] * thermal * math.log((1 + 13 * share) / (1 + code * share))
+    return measure.step_law_threshold(code, card["offset"], card["n_slope"], card["unit_share"], temp)
 
 
 def trim_code(card, temp=TRIM_TEMP):
@@ -329,8 +330,7 @@ def main():
     code = trim_code(parameters[TRIM_TEMP][0])
 
     # model and timer drift
-    osdi = runs / "bunzcd.osdi"
-    subprocess.run(["openvaf", str(MODEL / "bunzcd.va"), "-o", str(osdi)], check=True, capture_output=True)
+    osdi = compile_model(runs)
     ratios = delay_cell(runs)
 
     # detector runs, then the timer sized from the 27 C one
@@ -381,6 +381,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (RecordError, subprocess.CalledProcessError, subprocess.TimeoutExpired, KeyError) as error:
+    except (RecordError, measure.MeasureError, subprocess.CalledProcessError, subprocess.TimeoutExpired, KeyError) as error:
         print(f"converter: {error}", file=sys.stderr)
         sys.exit(1)
