@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Trim logic bench: trim_sar in Icarus around the model with the input shorted, checked against the
-model's own code sweep at each offset, and the reset test."""
+model's own code sweep at each model offset and both trim offsets, and the reset test."""
 
 import subprocess
 
@@ -18,6 +18,9 @@ SHARE = 0.03
 
 IN_RANGE = 20
 BEYOND = 2e-3
+
+# cases that also run with the trim offset set: beyond both ends, code 30 and a few between
+OFFSET_CASES = (0, 1, 6, 11, 16, 20, 21)
 
 
 def case_offsets(slope, share, temp_c, count=IN_RANGE, beyond=BEYOND):
@@ -43,13 +46,16 @@ def case_offsets(slope, share, temp_c, count=IN_RANGE, beyond=BEYOND):
     return cases
 
 
-def expected(flags):
+def expected(flags, offset=0):
     """The code and trim_fail that the sweep's flags call for: the highest code whose flag is low
-    (00000 when every flag is high), and a failure when no flag differs from the others."""
+    (00000 when every flag is high) plus offset, held at 31, and a failure when no flag differs from
+    the others, judged before the offset."""
     if len(flags) != 32:
         raise measure.MeasureError(f"{len(flags)} flags, expected 32")
+    if offset not in (0, 1):
+        raise measure.MeasureError(f"trim offset {offset}, expected 0 or 1")
     code = measure.trim_code(flags)
-    return (0 if code is None else code), all(flags) or not any(flags)
+    return min((0 if code is None else code) + offset, 31), all(flags) or not any(flags)
 
 
 def mismatches(outside, swept, found):
@@ -108,15 +114,16 @@ def sweep(corner, osdi, cases):
     return flags
 
 
-def search(corner, osdi, index, offset):
-    """Code, done and trim_fail that trim_sar reaches around the model at one offset."""
+def search(corner, osdi, index, offset, trim_offset=0):
+    """Code, done and trim_fail that trim_sar reaches around the model at one model offset and one
+    trim offset."""
     vdd = simulate.TRIM_VDD
     body = preamble(corner, f"bunzcd trim search around the model, case {index}") + f"""
 nzcd vdd vss swgnd swgnd en blank trim4 trim3 trim2 trim1 trim0 zc bunzcd_case
 {card("bunzcd_case", offset)}
 xload vdd vss zc zcb flag_load
-""" + "\n".join(f"xt{bit} vdd vss vt{bit}src trim{bit} logic_in" for bit in range(5)) + sar.tester(vdd)
-    name = f"search{index}"
+""" + "\n".join(f"xt{bit} vdd vss vt{bit}src trim{bit} logic_in" for bit in range(5)) + sar.tester(vdd, trim_offset)
+    name = f"search{index}_offset{trim_offset}"
     saved = [f"v(trim{bit})" for bit in (4, 3, 2, 1, 0)] + ["v(donesrc)", "v(failsrc)"]
     text = "\n".join([body, ".control", f"pre_osdi {osdi}", "set num_threads=1",
                       f"option temp={simulate.TRIM_TEMP}", f"tran {STEP / 2:.6g} {STOP:.6g} 0 {STEP:.6g}",
@@ -149,19 +156,22 @@ def main():
 
     cases = case_offsets(SLOPE, SHARE, simulate.TRIM_TEMP)
     flags = sweep(corner, osdi, cases)
+    runs = [(index, 0) for index in range(len(cases))] + [(index, 1) for index in OFFSET_CASES]
     failures = 0
-    report = ["case offset_mv outside sweep_code sweep_fail search_code done trim_fail failed_checks"]
-    for index, ((offset, outside), case_flags) in enumerate(zip(cases, flags)):
-        swept = expected(case_flags)
-        found = search(corner, osdi, index, offset)
+    report = ["case offset_mv trim_offset outside sweep_code sweep_fail search_code done trim_fail failed_checks"]
+    for index, trim_offset in runs:
+        offset, outside = cases[index]
+        swept = expected(flags[index], trim_offset)
+        found = search(corner, osdi, index, offset, trim_offset)
         failed = mismatches(outside, swept, found)
         failures += failed
-        report.append(f"{index} {offset * 1e3:.4f} {int(outside)} {swept[0]} {int(swept[1])} "
+        report.append(f"{index} {offset * 1e3:.4f} {trim_offset} {int(outside)} {swept[0]} {int(swept[1])} "
                       f"{found[0]} {int(found[1])} {int(found[2])} {failed}")
     (corner.folder / "cases.txt").write_text("\n".join(report) + "\n")
 
     print(f"failures = {failures}")
-    print(f"cases = {len(cases)}")
+    print(f"cases = {len(runs)}")
+    print(f"offset_cases = {len(OFFSET_CASES)}")
     print(f"reset_unknown_outputs = {unknown}")
 
 

@@ -14,9 +14,9 @@ START = 3e-6
 STOP = START + 6 * (SETTLE + 2) * PERIOD + 3e-6
 
 
-def tester(vdd):
-    """The tester around trim_sar: clock, reset, start and settle count, and the search in Icarus through
-    bridges; it drives the trim sources vt4src to vt0src and reads zc."""
+def tester(vdd, offset=0):
+    """The tester around trim_sar: clock, reset, start, settle count and offset, and the search in Icarus
+    through bridges; it drives the trim sources vt4src to vt0src and reads zc."""
     settle = " ".join(f"settle{bit}" for bit in (3, 2, 1, 0))
     settle_sources = "\n".join(f"vsettle{bit} settle{bit} 0 dc {vdd if SETTLE >> bit & 1 else 0}" for bit in (3, 2, 1, 0))
     return f"""
@@ -28,13 +28,14 @@ xclock vdd vss clocksrc clock logic_in
 xreset vdd vss resetsrc reset_n logic_in
 xstart vdd vss startsrc start logic_in
 {settle_sources}
+voffset offset 0 dc {vdd if offset else 0}
 
 * trim logic in Icarus; one threshold for every bridge, so no edge passes through an unknown state
 .model tologic adc_bridge(in_low={vdd / 2} in_high={vdd / 2})
 .model fromlogic dac_bridge(out_low=0 out_high={vdd} t_rise=2n t_fall=2n)
 .model sarlogic d_cosim simulation="ivlng" sim_args=["trim_sar"]
-abridgein [clock reset_n start zc {settle}] [dclock dreset dstart dzc ds3 ds2 ds1 ds0] tologic
-asar [dclock dreset dstart dzc ds3 ds2 ds1 ds0] [dt4 dt3 dt2 dt1 dt0 ddone dfail] sarlogic
+abridgein [clock reset_n start zc {settle} offset] [dclock dreset dstart dzc ds3 ds2 ds1 ds0 doffset] tologic
+asar [dclock dreset dstart dzc ds3 ds2 ds1 ds0 doffset] [dt4 dt3 dt2 dt1 dt0 ddone dfail] sarlogic
 abridgeout [dt4 dt3 dt2 dt1 dt0 ddone dfail] [vt4src vt3src vt2src vt1src vt0src donesrc failsrc] fromlogic
 """
 

@@ -147,6 +147,17 @@ def trimmed_code_lines(vdd):
     return lines
 
 
+def offset_code_lines(vdd):
+    """Control lines: put the trimmed code plus one, held at 31, on the trim sources and echo it as ocode.
+
+    This is the code that the search drives with its offset set; trim_lines must have run first."""
+    lines = []
+    for code in range(32):
+        stepped = min(code + 1, 31)
+        lines += [f"if $tcode = {code}", set_code(stepped, vdd), f"set ocode = {stepped}", "end"]
+    return lines + ['echo "ocode = $ocode"']
+
+
 def threshold_lines(code, vdd, label, table=None):
     """Control lines: the threshold at one code (None: the code already set) by bisection on the
     inductor current with DC operating points, echoed as label in mV (sense line minus ground line).

@@ -3,7 +3,8 @@
 
 One deck a run, so that a mismatch sample keeps the same devices through trim and measurement. A run
 without a seed (the corner's temperature and supply points) measures the threshold at all 32 codes for
-the step sizes; a mismatch sample measures it at the trimmed code, the untrimmed code and the two ends."""
+the step sizes; a mismatch sample measures it at the trimmed code, the trimmed code plus one (the
+search's offset), the untrimmed code and the two ends."""
 
 import measure
 import simulate
@@ -18,6 +19,8 @@ def deck(corner, every_code):
              simulate.preamble(corner), simulate.detector(), simulate.switch_on_dc(), ".control", "set num_threads=1"]
     lines += simulate.trimmed_lines(corner)
     lines += simulate.threshold_lines(None, corner.vdd, "vthtrim")
+    lines += simulate.offset_code_lines(corner.vdd)
+    lines += simulate.threshold_lines(None, corner.vdd, "vthoffset")
     for code in codes:
         lines += simulate.threshold_lines(code, corner.vdd, f"vth{code}")
     lines += ["dc voutput -0.12 0.12 4m", "let swlow = vecmin(v(sw))", "let swhigh = vecmax(v(sw))",
@@ -30,16 +33,20 @@ def main():
     every_code = not corner.seed
     text, codes = deck(corner, every_code)
     log = simulate.run(corner, "threshold", text)
-    names = simulate.FLAGS + [f"vth{code}" for code in codes] + ["tcode", "tfound", "vthtrim", "sw_min_v", "sw_max_v"]
+    names = simulate.FLAGS + [f"vth{code}" for code in codes] + ["tcode", "tfound", "vthtrim", "ocode", "vthoffset", "sw_min_v", "sw_max_v"]
     values = measure.figures(log, names)
 
     code = simulate.swept_code(values, simulate.TRIM_VDD)
     if (code or 0) != values["tcode"] or (code is not None) != bool(values["tfound"]):
         raise measure.MeasureError(f"the deck trimmed to {values['tcode']:g}, the flags give {code}")
+    if values["ocode"] != min((code or 0) + 1, 31):
+        raise measure.MeasureError(f"the offset code is {values['ocode']:g} at trimmed code {code or 0}")
 
     print(f"trim_code = {code or 0}")
     print(f"trim_fail = {int(code is None)}")
     print(f"vth_trimmed_mv = {values['vthtrim']:.4f}")
+    print(f"offset_code = {values['ocode']:g}")
+    print(f"vth_offset_mv = {values['vthoffset']:.4f}")
     print(f"vth_untrimmed_mv = {values[f'vth{NOMINAL}']:.4f}")
     print(f"vth_code0_mv = {values['vth0']:.4f}")
     print(f"vth_code31_mv = {values['vth31']:.4f}")

@@ -3,7 +3,7 @@
 
 module trim_sar_reset;
 
-    logic       clk, rst_n, start, zc;
+    logic       clk, rst_n, start, zc, offset;
     logic [3:0] settle;
     logic [4:0] trim;
     logic       done, trim_fail;
@@ -26,7 +26,7 @@ module trim_sar_reset;
         #100 rst_n = 1'b0;
         #100 unknown |= unknown_now();
 
-        // clock runs and start stays low; zc and settle are left unknown
+        // clock runs and start stays low; zc, settle and offset are left unknown
         start = 1'b0;
         #300 rst_n = 1'b1;
         repeat (8) begin

@@ -61,6 +61,25 @@ def test_expected_fails_at_both_ends():
     assert logic.expected([False] + [True] * 31) == (0, False)
 
 
+def test_expected_adds_the_offset_after_the_search():
+    assert logic.expected([False] * 13 + [True] * 19, 1) == (13, False)
+    assert logic.expected([False] * 13 + [True] * 19, 0) == (12, False)
+    assert logic.expected([False] + [True] * 31, 1) == (1, False)
+
+
+def test_expected_offset_saturates_and_keeps_the_failure():
+    assert logic.expected([False, True] * 16, 1) == (31, False)
+    assert logic.expected([False] * 32, 1) == (31, True)
+    assert logic.expected([True] * 32, 1) == (1, True)
+
+
+def test_expected_refuses_other_offsets():
+    with pytest.raises(measure.MeasureError):
+        logic.expected([False] * 13 + [True] * 19, 2)
+    with pytest.raises(measure.MeasureError):
+        logic.expected([False] * 13 + [True] * 19, -1)
+
+
 def test_expected_needs_32_flags():
     with pytest.raises(measure.MeasureError):
         logic.expected([False] * 31)

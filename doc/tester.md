@@ -13,6 +13,7 @@ Every part leaves wafer test with the trim code that puts its threshold within o
 | `blank` | 0 during the search |
 | search clock `clk` | 1 MHz |
 | settling count `settle[3:0]` | 2 |
+| `offset` | 0 during the search and the checks |
 
 ## Sequence
 
@@ -23,6 +24,7 @@ Every part leaves wafer test with the trim code that puts its threshold within o
 5. Wait for `done`. The search takes 6 × (`settle` + 2) clock periods, 24 µs with a settling count of 2.
 6. Read `trim[4:0]` and `trim_fail`, then lower `start`.
 7. If `trim_fail` is 0, write the code into the trim register and retest as below.
+8. Write the application's `offset` bit beside the code (see below). From then on `trim[4:0]` drives the stored code plus `offset`, held at 11111.
 
 The detector sees a new code for `settle` clock periods before the flag that decides its bit is sampled, because the two synchronising flip-flops take the other two. A settling count of 0 leaves the detector no time at all and must never be used. With a count of 2 the search ended on the code of the full sweep on every one of the 30 mismatch samples at tt, ss_cold and ff_hot in the `sar` bench. The count gives the detector 2 µs to resolve one step of overdrive.
 
@@ -42,3 +44,9 @@ A part with `trim_fail` = 1 is searched once more after the contacts are checked
 | supply current with `en` = 1, `blank` = 0 | at most 12 µA |
 
 The last two flag checks confirm that the threshold lies between zero and one step above it, so a part that passes them starts its life within the largest step, 1.09 mV at 27 °C, of zero.
+
+## Delay-compensation offset
+
+The trimmed threshold lies up to one step above zero, and the converter opens the switch a flag and gate delay after `zc` rises, while the current keeps falling. Both add reverse charge. The `offset` input moves the applied code one step up once the search is done, which lowers the threshold by one step (0.78 mV at code 01101 at 27 °C), so that the flag comes early by about the delay times the slope of the drop.
+
+Set `offset` when the converter's flag and gate delay times the slope of its drop is more than half a step. For example, a converter whose drop falls at 9.7 mV/µs with 65 ns of flag delay and 10 ns in its gate driver moves 0.73 mV in that time, about one step, so `offset` is set. A converter at 2 mV/µs moves 0.15 mV and leaves `offset` at 0. The offset is one step at most, because the threshold at the stored code plus one must stay within ±4 mV over temperature and supply, which the threshold bench holds as a row at every corner and on the mismatch samples (`threshold_offset` and `threshold_offset_mismatch`). The search, `trim_fail` and the checks above are judged with `offset` = 0. When the search result is 11111, `offset` has no effect.
