@@ -12,13 +12,16 @@ BELOW = 30e-3  # forward peak below the threshold
 START = 3e-6
 DEAD = 20e-9
 RELEASE = 150e-9
+WAKE = 2e-6  # en rises this long before the release in the woken case
 
 
-def ramp(corner, code, vth_mv, ron, forced=False, dut=None, setup=(), name="ramp", threshold_mv=None, slope=SLOPE):
+def ramp(corner, code, vth_mv, ron, forced=False, dut=None, setup=(), name="ramp", threshold_mv=None, slope=SLOPE,
+         wake=None):
     """The drop from its forward peak, set from vth_mv and ron, up through the threshold at slope (V/s).
 
     The delay counts from the crossing of threshold_mv (vth_mv when None); dut and setup put another
-    detector on the same stage. Returns the figures in the order that they are printed."""
+    detector on the same stage; wake (s), when given, holds en low until that long before the release.
+    Returns the figures in the order that they are printed."""
     vdd = corner.vdd
     threshold_mv = vth_mv if threshold_mv is None else threshold_mv
 
@@ -31,7 +34,10 @@ def ramp(corner, code, vth_mv, ron, forced=False, dut=None, setup=(), name="ramp
     crossing_time = off + DEAD + BELOW / slope
     stop = crossing_time + 1.0e-6
 
-    body = simulate.detector(code, waves={"vblank": simulate.pwl(simulate.pulse_points(vdd, [0.0, release]))}, dut=dut)
+    waves = {"vblank": simulate.pwl(simulate.pulse_points(vdd, [0.0, release]))}
+    if wake is not None:
+        waves["ven"] = simulate.pwl(simulate.pulse_points(vdd, [release - wake]))
+    body = simulate.detector(code, waves=waves, dut=dut)
     body += simulate.switching(inductance, [(0, OUTPUT), (stop, OUTPUT)], [START, off], [off + DEAD], vdd)
     times, (sense, flag, blank, node) = simulate.transient(
         corner, name, body, stop, ["v(sw)-v(swgnd)", "v(zc)", "v(blank)", "v(sw)"], setup=setup)
@@ -72,6 +78,7 @@ def main():
     corner = simulate.Corner()
     code, vth_mv, ron, gain = simulate.threshold_at(corner, forced)
     figures = ramp(corner, code, vth_mv, ron, forced is not None)
+    woken = ramp(corner, code, vth_mv, ron, forced is not None, name="ramp_woken", wake=WAKE)
 
     if "release_pulses" in figures:
         print(f"release_pulses = {figures['release_pulses']}")
@@ -84,6 +91,9 @@ def main():
     print(f"sw_min_v = {figures['sw_min_v']:.4f}")
     print(f"sw_max_v = {figures['sw_max_v']:.4f}")
     print(f"delay_ns = {figures['delay_ns']:.3f}")
+    print(f"sw_min_woken_v = {woken['sw_min_v']:.4f}")
+    print(f"sw_max_woken_v = {woken['sw_max_v']:.4f}")
+    print(f"delay_woken_ns = {woken['delay_ns']:.3f}")
 
 
 if __name__ == "__main__":
