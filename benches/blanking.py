@@ -20,6 +20,12 @@ CASES = {"above5": 5.0, "below1": -1.0, "below5": -5.0}
 # Earliest release: blank's source falls 0.5 ns after ls_on's, which puts the pins 0.6 to 1.0 ns apart
 EARLY = 0.5e-9
 
+# Power-up: the supply rises from 0 V with mid at 0 V, and the detector wakes one wake-up time
+# after en rises
+RAMP = 1e-6
+WAKE = 2e-6
+PROBE = 50e-9
+
 PATH = ["xdut", "xblanking"]
 MOS = ("nfet", "pfet")
 
@@ -149,12 +155,21 @@ def blanking_devices(corner):
     return devices(subcircuits(*netlists), bench_line, PATH)
 
 
-def case(corner, listed, code, vth_mv, ron, name, release, overdrive_mv=None, en=1, reverse=False, held=False):
+def supply_ramp(vdd, stop):
+    """Supply points rising from 0 V to vdd over RAMP and held to stop."""
+    if stop <= RAMP:
+        raise measure.MeasureError(f"the run ends at {stop} s, within the {RAMP} s ramp")
+    return [(0.0, 0.0), (RAMP, vdd), (stop, vdd)]
+
+
+def case(corner, listed, code, vth_mv, ron, name, release, overdrive_mv=None, en=1, reverse=False, held=False,
+         ramp=False):
     """One blanked switch-off and turn-on, with the gates of the listed devices recorded; release is the
     time at which the blank source falls.
 
     overdrive_mv puts the drop at release that far above the threshold (None holds the forward current). A reverse case opens the high side
-    with REVERSE flowing into vin and stays blanked."""
+    with REVERSE flowing into vin and stays blanked. A ramp case raises the supply from 0 V with mid at 0 V
+    before the high side turns on, while vin stays at the corner's supply."""
     vdd = corner.vdd
     inductance = ron * 1.0 / SLOPE
     turn_on = HIGH_STOP + DEAD
@@ -175,10 +190,24 @@ def case(corner, listed, code, vth_mv, ron, name, release, overdrive_mv=None, en
         vout = [(0, charging), (HIGH_STOP, charging), (HIGH_STOP + 2e-9, falling),
                 (turn_on + SETTLE, falling), (turn_on + SETTLE + 2e-9, target), (beyond, target)]
 
+    # With the detector unpowered nothing can hold a gate near sw, so the output waits at 0 V for the
+    # supply and rises to its first level, with both switches off, before the high side turns on
+    if ramp:
+        vout = [(0.0, 0.0), (RAMP, 0.0), (RAMP + 0.5e-6, vout[0][1])] + vout[1:]
+
     # blanked from the operating point on, since sw starts at vout with both switches off
     blank = [(0.0, vdd), (beyond, vdd)] if held else [(0.0, vdd), (release, vdd), (release + 2e-9, 0.0), (beyond, 0.0)]
     waves = {"vblank": simulate.pwl(blank)}
-    body = simulate.detector(code, en=en, waves=waves)
+    supply = "dc {vsup}"
+    if ramp:
+        # the logic levels rise with the supply that powers their buffers
+        rising = supply_ramp(vdd, beyond)
+        supply = simulate.pwl(rising)
+        waves = {"vblank": simulate.pwl(rising)}
+        waves.update({f"vt{bit}": simulate.pwl([(t, v * (code >> bit & 1)) for t, v in rising]) for bit in range(5)})
+    body = simulate.detector(code, en=en, waves=waves, supply=supply)
+    if ramp:
+        body += "\n.ic v(xdut.xblanking.mid)=0\n"
 
     # Trapezoidal integration rings by tens of mV on the logic nodes at each edge, which this figure would count
     body += "\n.option method=gear\n"
@@ -224,6 +253,31 @@ def path_resistance(corner):
     return values["path"], values["replica"]
 
 
+def woken_path(corner):
+    """Sense and replica path resistance (ohm) and mid (V) at the end of the wake-up time, from a transient
+    in which the supply rises from 0 V with mid at 0 V, en rises once the supply is up and blank falls
+    WAKE later; read PROBE after the release, with 1 uA drawn through each path."""
+    vdd = corner.vdd
+    woken = RAMP + WAKE
+    moment = woken + PROBE
+    stop = moment + 100.3e-9
+    supply = simulate.pwl(supply_ramp(vdd, stop))
+    enable = simulate.pwl([(0.0, 0.0), (RAMP, 0.0), (RAMP + 2e-9, vdd), (stop, vdd)])
+    blank = simulate.pwl([(0.0, 0.0), (RAMP, vdd), (woken, vdd), (woken + 2e-9, 0.0), (stop, 0.0)])
+    text = "\n".join([
+        "* bunzcd blanking path resistance after power-up and wake-up", f".include {corner.header}",
+        f".include {corner.netlist}", f"vsupply vdd 0 {supply}", f"ven en 0 {enable}", f"vblank blank 0 {blank}",
+        "vsw sw 0 dc 0", "vswgnd swgnd 0 dc 0",
+        "xblanking vdd 0 en blank sw swgnd xs xr park hold blanking",
+        "isense xs 0 1u", "ireplica xr 0 1u", ".ic v(xblanking.mid)=0", ".option method=gear",
+        ".control", "set num_threads=1", f"option temp={corner.temp}",
+        f"tran 1n {stop:.6g} 0 10n", "wrdata woken.txt v(xs) v(xr) v(xblanking.mid)", ".endc", ".end"]) + "\n"
+    simulate.run(corner, "woken", text)
+    times, (sense, replica, mid) = measure.table(corner.folder / "woken.txt", 3)
+    return (-measure.value_at(times, sense, moment) / 1e-6, -measure.value_at(times, replica, moment) / 1e-6,
+            measure.value_at(times, mid, moment))
+
+
 def main():
     corner = simulate.Corner()
     code, vth_mv, ron, _ = simulate.threshold_at(corner)
@@ -232,8 +286,11 @@ def main():
     early = case(corner, listed, code, vth_mv, ron, "early", HIGH_STOP + DEAD + EARLY)
     reverse = {f"reverse_en{en}": case(corner, listed, code, vth_mv, ron, f"reverse_en{en}", RELEASE, en=en,
                                        reverse=True, held=True) for en in (1, 0)}
-    results = {**late, "early": early, **reverse}
+    ramped = {f"ramp_{way}": case(corner, listed, code, vth_mv, ron, f"ramp_{way}", RELEASE, en=0,
+                                  reverse=way == "reverse", held=True, ramp=True) for way in ("reverse", "forward")}
+    results = {**late, "early": early, **reverse, **ramped}
     path, replica = path_resistance(corner)
+    woken, woken_replica, woken_mid = woken_path(corner)
 
     above = results["above5"]
     if above["resolve_ns"] is None:
@@ -253,6 +310,9 @@ def main():
     print(f"switch_across_v = {max(r['across'] for r in results.values()):.4f}")
     print(f"path_ohm = {path:.1f}")
     print(f"replica_ohm = {replica:.1f}")
+    print(f"path_woken_ohm = {woken:.1f}")
+    print(f"replica_woken_ohm = {woken_replica:.1f}")
+    print(f"mid_woken_v = {woken_mid:.4f}")
     print(f"resolve_ns = {above['resolve_ns']:.3f}")
     print(f"false_ns = {max(results[name]['high_ns'] for name in ('below1', 'below5', 'early')):.3f}")
     print(f"gate_excess_v = {max(r['excess'] for r in results.values()):.4f}")

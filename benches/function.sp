@@ -62,7 +62,7 @@ set num_threads=1
 save v(sw) v(swgnd) v(zc) v(zcb) v(blank) v(sense) v(ls_on) v(xpower.lsgate) i(lind) v(rondrain) i(vsupply) v(vin)
 
 * terminals of the blanking cell's devices
-save v(en) v(vdd) v(vss) v(xdut.hold) v(xdut.park) v(xdut.xblanking.enb) v(xdut.xblanking.late) v(xdut.xblanking.mid) v(xdut.xblanking.off) v(xdut.xblanking.on) v(xdut.xblanking.onx) v(xdut.xblanking.pass) v(xdut.xblanking.rpass) v(xdut.xblanking.tee) v(xdut.xblanking.tr) v(xdut.xr) v(xdut.xs)
+save v(en) v(vdd) v(vss) v(xdut.hold) v(xdut.park) v(xdut.xblanking.enb) v(xdut.xblanking.late) v(xdut.xblanking.mid) v(xdut.xblanking.middown) v(xdut.xblanking.midup) v(xdut.xblanking.off) v(xdut.xblanking.on) v(xdut.xblanking.onx) v(xdut.xblanking.pass) v(xdut.xblanking.rpass) v(xdut.xblanking.tee) v(xdut.xblanking.tr) v(xdut.xr) v(xdut.xs)
 
 * slope from the on-resistance: 20 mV/us at 1.0 V across the inductor
 op
@@ -161,8 +161,11 @@ let gap36 = max(gap35, vecmax(abs(v(xdut.xblanking.mid) - v(xdut.xblanking.pass)
 let gap37 = max(gap36, vecmax(abs(v(vss) - v(xdut.xblanking.mid))))
 let gap38 = max(gap37, vecmax(abs(v(swgnd) - v(xdut.xblanking.mid))))
 let gap39 = max(gap38, vecmax(abs(v(xdut.xblanking.mid) - v(xdut.xblanking.rpass))))
-let gap40 = max(gap39, vecmax(abs(v(vdd) - v(xdut.xblanking.mid))))
-let gate_excess = gap40 - v(vin)[0]
+let gap40 = max(gap39, vecmax(abs(v(vdd) - v(xdut.xblanking.midup))))
+let gap41 = max(gap40, vecmax(abs(v(xdut.xblanking.mid) - v(xdut.xblanking.midup))))
+let gap42 = max(gap41, vecmax(abs(v(xdut.xblanking.mid) - v(xdut.xblanking.middown))))
+let gap43 = max(gap42, vecmax(abs(v(vss) - v(xdut.xblanking.middown))))
+let gate_excess = gap43 - v(vin)[0]
 
 let sw_low = vecmin(v(sw))
 let sw_high = vecmax(v(sw))

@@ -301,9 +301,9 @@ set lvt sky130_fd_pr__nfet_01v8_lvt
 set plvt sky130_fd_pr__pfet_01v8_lvt
 set switches {}
 foreach k {4 3 2 1 0} {
-    lappend switches [list $pmos 0.84 0.15 vdd trim$k trimn$k "" 0]
+    lappend switches [list $pmos 0.84 0.5 vdd trim$k trimn$k "" 0]
 }
-lappend switches [list $pmos 0.84 0.15 vdd park park_n "" 0]
+lappend switches [list $pmos 0.84 0.5 vdd park park_n "" 0]
 foreach k {4 3 2 1 0} {
     lappend switches [list $nmos 0.42 0.15 vss trim$k trimn$k "" 0]
 }

@@ -97,3 +97,15 @@ def test_function_deck_lists_every_gate_of_the_blanking_cell(tmp_path):
               blanking.devices(circuits, bench_line, blanking.PATH) for other in (drain, source, body) if other != gate}
     listed = {frozenset(pair) for pair in re.findall(r"abs\(v\(([^)]+)\) - v\(([^)]+)\)\)", deck)}
     assert listed == wanted
+
+
+# power-up ramp
+
+def test_supply_ramp_rises_from_zero_and_holds():
+    points = blanking.supply_ramp(1.62, 5e-6)
+    assert points == [(0.0, 0.0), (blanking.RAMP, 1.62), (5e-6, 1.62)]
+
+
+def test_supply_ramp_ending_inside_the_ramp_fails():
+    with pytest.raises(measure.MeasureError):
+        blanking.supply_ramp(1.8, blanking.RAMP / 2)

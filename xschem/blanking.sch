@@ -33,12 +33,12 @@ C {devices/lab_pin.sym} 320 -570 0 1 {name=l20 sig_type=std_logic lab=onx}
 C {devices/lab_pin.sym} 280 -600 0 0 {name=l21 sig_type=std_logic lab=blank}
 C {devices/lab_pin.sym} 320 -600 0 1 {name=l22 sig_type=std_logic lab=vdd}
 T {W=2: series pair closes the switches in 0.2 ns} 360 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -500 0 0 {name=Monp2 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 -500 0 0 {name=Monp2 L=0.15 W=2 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -530 0 1 {name=l23 sig_type=std_logic lab=onx}
 C {devices/lab_pin.sym} 320 -470 0 1 {name=l24 sig_type=std_logic lab=on}
 C {devices/lab_pin.sym} 280 -500 0 0 {name=l25 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 320 -500 0 1 {name=l26 sig_type=std_logic lab=vdd}
-T {as Monp1} 360 -520 0 0 0.2 0.2 {}
+T {hvt, as Monp1 otherwise: alone off with en and blank low, 23 pA at ff_hot where standard leaks 0.1 uA} 360 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -400 0 0 {name=Monn1 L=0.15 W=0.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -430 0 1 {name=l27 sig_type=std_logic lab=on}
 C {devices/lab_pin.sym} 220 -370 0 1 {name=l28 sig_type=std_logic lab=vss}
@@ -176,19 +176,35 @@ C {devices/lab_pin.sym} -420 250 0 0 {name=l207 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} -380 250 0 1 {name=l208 sig_type=std_logic lab=vss}
 T {copy of Mpass} -340 230 0 0 0.2 0.2 {}
 T {mid-rail gate} 1560 -180 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -100 0 0 {name=Mmidtop L=16 W=0.42 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -100 0 0 {name=Mmidtop1 L=16 W=0.42 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -130 0 1 {name=l209 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1620 -70 0 1 {name=l210 sig_type=std_logic lab=mid}
-C {devices/lab_pin.sym} 1580 -100 0 0 {name=l211 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 1620 -70 0 1 {name=l210 sig_type=std_logic lab=midup}
+C {devices/lab_pin.sym} 1580 -100 0 0 {name=l211 sig_type=std_logic lab=midup}
 C {devices/lab_pin.sym} 1620 -100 0 1 {name=l212 sig_type=std_logic lab=vdd}
-T {W=0.42 L=16 lvt: 16 nA at ss_cold, on with en low} 1660 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 50 0 0 {name=Mmidbottom L=16 W=0.42 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1620 20 0 1 {name=l213 sig_type=std_logic lab=mid}
-C {devices/lab_pin.sym} 1620 80 0 1 {name=l214 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1580 50 0 0 {name=l215 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1620 50 0 1 {name=l216 sig_type=std_logic lab=mid}
-T {as Mmidtop, own well at mid so the two split vdd exactly in half} 1660 30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 200 0 0 {name=Cmid model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1600 170 0 0 {name=l217 sig_type=std_logic lab=mid}
-C {devices/lab_pin.sym} 1600 230 0 0 {name=l218 sig_type=std_logic lab=vss}
-T {cap_mim_m3_1 10 x 10: about 200 fF holds mid against the swing of sw} 1630 190 0 0 0.2 0.2 {}
+T {W=0.42 L=16: four diodes in own wells, each at a quarter of vdd in weak inversion, 25 pA at ff_hot} 1660 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 50 0 0 {name=Mmidtop2 L=16 W=0.42 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 20 0 1 {name=l213 sig_type=std_logic lab=midup}
+C {devices/lab_pin.sym} 1620 80 0 1 {name=l214 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 1580 50 0 0 {name=l215 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 1620 50 0 1 {name=l216 sig_type=std_logic lab=midup}
+T {as Mmidtop1} 1660 30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 200 0 0 {name=Mmidbottom1 L=16 W=0.42 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 170 0 1 {name=l217 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 1620 230 0 1 {name=l218 sig_type=std_logic lab=middown}
+C {devices/lab_pin.sym} 1580 200 0 0 {name=l219 sig_type=std_logic lab=middown}
+C {devices/lab_pin.sym} 1620 200 0 1 {name=l220 sig_type=std_logic lab=mid}
+T {as Mmidtop1} 1660 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 350 0 0 {name=Mmidbottom2 L=16 W=0.42 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 320 0 1 {name=l221 sig_type=std_logic lab=middown}
+C {devices/lab_pin.sym} 1620 380 0 1 {name=l222 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1580 350 0 0 {name=l223 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1620 350 0 1 {name=l224 sig_type=std_logic lab=middown}
+T {as Mmidtop1} 1660 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -100 0 0 {name=Cmidtop model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 -130 0 0 {name=l225 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1900 -70 0 0 {name=l226 sig_type=std_logic lab=mid}
+T {cap_mim_m3_1 10 x 10 against Cmid: mid follows vdd/2 at power-up, which the diodes take milliseconds to do when cold} 1930 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 200 0 0 {name=Cmid model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 170 0 0 {name=l227 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 1900 230 0 0 {name=l228 sig_type=std_logic lab=vss}
+T {cap_mim_m3_1 10 x 10: holds mid against the swing of sw} 1930 190 0 0 0.2 0.2 {}

@@ -67,12 +67,12 @@ C {devices/lab_pin.sym} 920 -370 0 1 {name=l39 sig_type=std_logic lab=norx}
 C {devices/lab_pin.sym} 880 -400 0 0 {name=l40 sig_type=std_logic lab=outb}
 C {devices/lab_pin.sym} 920 -400 0 1 {name=l41 sig_type=std_logic lab=vdd}
 T {W=1: series pair drives inv_1 and 20 fF} 960 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -250 0 0 {name=Mnor2 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 -250 0 0 {name=Mnor2 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 -280 0 1 {name=l42 sig_type=std_logic lab=norx}
 C {devices/lab_pin.sym} 920 -220 0 1 {name=l43 sig_type=std_logic lab=zc}
 C {devices/lab_pin.sym} 880 -250 0 0 {name=l44 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 920 -250 0 1 {name=l45 sig_type=std_logic lab=vdd}
-T {as Mnor1} 960 -270 0 0 0.2 0.2 {}
+T {hvt, as Mnor1 otherwise: alone off while hold is high, 93 pA at ff_hot where standard leaks 57 nA} 960 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -100 0 0 {name=Mnor3 L=0.15 W=0.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -130 0 1 {name=l46 sig_type=std_logic lab=zc}
 C {devices/lab_pin.sym} 820 -70 0 1 {name=l47 sig_type=std_logic lab=vss}

@@ -177,24 +177,24 @@ C {devices/lab_pin.sym} 20 50 0 1 {name=l114 lab=vss}
 C {devices/lab_pin.sym} -20 50 0 0 {name=l115 lab=dump}
 T {W=8 L=2: dump within 20 mV of dr, so a steered unit sees no drain step} -60 95 0 0 0.2 0.2 {}
 T {switch drive} 390 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 450 0 0 0 {name=MIP[4:0] L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 450 0 0 0 {name=MIP[4:0] L=0.5 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 470 -30 0 1 {name=l116 lab=vdd}
 C {devices/lab_pin.sym} 470 30 0 1 {name=l117 lab=trim_n[4:0]}
 C {devices/lab_pin.sym} 470 0 0 1 {name=l118 lab=vdd}
 C {devices/lab_pin.sym} 430 0 0 0 {name=l119 lab=trim[4:0]}
-T {W=0.84 L=0.15: minimum, static logic} 390 45 0 0 0.2 0.2 {}
+T {W=0.84 L=0.5: static logic, off at code 1 with en low, and L=0.15 leaks 37 nA at ff_hot} 390 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 450 200 0 0 {name=MIN[4:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 470 170 0 1 {name=l120 lab=trim_n[4:0]}
 C {devices/lab_pin.sym} 470 230 0 1 {name=l121 lab=vss}
 C {devices/lab_pin.sym} 470 200 0 1 {name=l122 lab=vss}
 C {devices/lab_pin.sym} 430 200 0 0 {name=l123 lab=trim[4:0]}
 T {W=0.42 L=0.15: minimum} 390 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MIPP L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MIPP L=0.5 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l124 lab=vdd}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l125 lab=park_n}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l126 lab=vdd}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l127 lab=park}
-T {W=0.84 L=0.15: minimum} 740 45 0 0 0.2 0.2 {}
+T {W=0.84 L=0.5: off while park is high, as with en low} 740 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MINP L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 170 0 1 {name=l128 lab=park_n}
 C {devices/lab_pin.sym} 820 230 0 1 {name=l129 lab=vss}
