@@ -93,6 +93,32 @@ These miss a figure of the plan's budgets but no row of the specification, so th
 **Flag pulse short of half the supply at ff_hot.** In the same run the fourth cycle at ff_hot counted no flag edge, though the switch opened at −0.62 mV. The controller's latch clears `zc` within about 1.5 ns, and `zc` peaked at 0.990 V against the 0.99 V at which the bench counted it, while the load inverter's output fell to 0.17 V and reset the latch. The bench now counts the flag at the load inverter's output, as the controller receives it.
 
 
+## Disabled state
+
+**Minimum-length pfets leak at ff_hot.** With `en` low the detector drew 0.12 µA at tt and 0.56 µA at ff_hot. The `mid` divider (two diode-connected lvt pfets) took 0.29 µA of it at ff_hot, and the off pfets of the trim and park inverters, gain2's `Mnor2` and the blanking cell's `Monp2` took 0.19 µA at code 11111. In the kit's models an off pfet at L = 0.15 µm leaks about 10⁴ times more than one at L = 0.5 µm or an hvt pfet (at ff_hot 3.7 nA at W = 0.42 µm, 57 nA at W = 1 µm, against about 2 pA). `mid` now comes from four diode-connected pfet_01v8 (W = 0.42 µm, L = 16 µm) in their own wells, the trim and park inverters' pfets are L = 0.5 µm, and `Mnor2` and `Monp2` are hvt at their old sizes. The supply bench gives 0.039, 0.009 and 0.93 nA at tt, ss_cold and ff_hot.
+
+**Early release kicked by a long device.** `Monp2` at W = 4 µm, L = 0.5 µm raised the gate excess of the earliest release at tt from 0.021 to 0.037 V, because `on` kicked 37 mV below ground when `blank` fell. The hvt device at the old W = 2 µm, L = 0.15 µm brings it back to 0.021 V.
+
+**A weak `mid` does not follow the supply.** The diode stack holds `mid` on picoamps at ss_cold, so after a supply ramp it would take milliseconds to reach half the supply, leaving the pass devices' gates low while `sw` swings. A MIM capacitor from vdd to `mid` beside the one to vss makes a capacitive divider that puts `mid` near half the supply as the supply rises.
+
+**The simulator's gmin hid the leakage.** ngspice's default 1 pS across every reverse-biased junction added about 0.17 nA a detector at tt, several times its real leakage. The supply bench lowers gmin to 1 fS.
+
+**Disabled current still falling at 3 ms.** The first disabled windows, 1 to 3 ms after `en` fell, were 18 % apart at tt. The bench now compares 4 to 5 ms with 5 to 6 ms.
+
+**Power-up case with the output already up.** The first power-up case of the blanking bench read 0.29 V of gate excess, with `sw` at the converter output (2.09 V) while the detector was still unpowered. No divider on vdd can protect a gate then, and the converter cannot reach that state before its own supply is up. The case now holds the output at 0 V until the supply is up, then raises it with both switches off.
+
+## Wake-up
+
+**pbias is 12 pF.** The loads, stage 2's tail and the DAC's 108 unit devices put about 12 pF on `pbias`, measured from the kick current against the slope, not the 5 pF or so that the gate area suggests. MP3 alone settles it with a time constant of about 3 µs. A drive now compares a copy of MP3 with copies of MN3 at 0.94 and 1.06 of it, pulls `pbias` hard outside that band and lets go inside it. With it the whole detector settles in 2.14, 3.71 and 1.65 µs at tt, ss_cold and ff_hot (first attempt at the 2 µs wake-up).
+
+**A pgate start-up deadlocked on a supply ramp.** A second start-up that pulled `pgate` low while the kick node was high gave 1.00 µs at tt, but with the supply ramped and `en` tied high it left the reference near its dead state (11.9 µs at tt, not settled at ss_cold), because it pulled `pgate` low before the core ran and so fooled the MD1 and MD2 detector. It was removed.
+
+**An lvt start-up device leaks.** An lvt MS2 leaked into `ngate` at ff_hot and raised the reference current by 12 %.
+
+**Switching on ngate kicks it.** Timer- and latch-gated drives and a boost pair on the core moved `ngate` by about 10 mV when they switched, 30 % of the current at ss_cold, and a servo left half on at a slowly moving threshold nearly stopped the core.
+
+**The release counted as settling.** The release's own switching draws about 0.49 pC in 35 ns, far outside a 10 % band, so a settle time measured through the release is never under 2 µs. The enable deck takes the settle time with `blank` held high and checks the false flag in a second run with the release at 2 µs.
+
 ## Model
 
 **Model too fast on the ramp.** With each pole taken from its stage's 3 dB corner in `.ac`, the model flagged in 50.7 ns against 59.8 ns for the transistors at tt, 15.3 % apart. Stage 1 carries more than one pole (the input path and the feedthrough from `sw` to `d1`), so its corner gives 29 ns while its group delay at low frequency, the lag of a linear stage behind a ramp, is 33 ns. Each pole is now that group delay, which gives 57.7 ns and 3.6 %. The waveforms still differ inside the chain: the model's stage 2 lags by about 8 ns more than gain2 does, and its output edge follows about 11 ns sooner than the flag leaves gain2's sense inverter, so the two errors largely cancel at tt.
