@@ -59,11 +59,12 @@ CROSSINGS_OUT ?= build/crossings
 crossings: netlists layout | build
 	python3 benches/crossings.py --out $(CROSSINGS_OUT)
 
-# Converter record on the model at tt, -40, 27 and 85 C; rewrites doc/converter.md and doc/converter.png.
+# Converter record on the model at tt, ss and ff, -40, 27 and 85 C; rewrites doc/converter.md and doc/converter.png.
 # The plot needs matplotlib (python3 -m pip install matplotlib).
 CONVERTER_OUT ?= build/converter
+CONVERTER_JOBS ?= 6
 converter: netlists layout | build
-	python3 model/converter.py --out $(CONVERTER_OUT)
+	python3 model/converter.py --out $(CONVERTER_OUT) -j $(CONVERTER_JOBS)
 	python3 model/converter_plot.py $(CONVERTER_OUT)/record.csv doc/converter.png
 
 # Sweeps for the datasheet's plots, outside CI; rewrites doc/threshold.png and doc/delay.png

@@ -247,3 +247,31 @@ def peaking(magnitudes):
     if magnitudes[0] <= 0 or min(magnitudes) < 0:
         raise MeasureError("a magnitude is negative or the first is not positive")
     return max(magnitudes) / magnitudes[0]
+
+
+def strict_figures(text, names, prefix=None):
+    """Read 'name = number' lines strictly: every wanted name exactly once and finite, and every line that
+    starts with prefix a figure that parses."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        wanted = match and (match[1] in names or prefix and match[1].startswith(prefix))
+        if not match:
+            if prefix and line.strip().startswith(prefix):
+                raise MeasureError(f"unparsed figure: {line.strip()}")
+            continue
+        if not wanted:
+            continue
+        try:
+            number = float(match[2])
+        except ValueError as error:
+            raise MeasureError(f"{match[1]} is not a number: {match[2]!r}") from error
+        if not math.isfinite(number):
+            raise MeasureError(f"{match[1]} is not finite: {match[2]!r}")
+        if match[1] in found:
+            raise MeasureError(f"{match[1]} printed twice")
+        found[match[1]] = number
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError("missing: " + ", ".join(missing))
+    return found

@@ -22,14 +22,24 @@ FAR = 0.25
 QUIET = 1e-3
 PEAKING = 1.02
 
-# output edge after the wake-up, then supply current windows with en high and low
-RELEASE = 8e-6
-ENABLED = (10e-6, 14e-6)
-EN_FALL = 14e-6
-DISABLED = (20e-6, 24e-6)
+# Output edge after a release one wake-up time into the run, then the enabled current. A second detector
+# wakes with blank held high beside a third that runs from its operating point, and a last run holds en
+# low long enough for the leakage to settle.
+WAKE_TIME = 2e-6
+RELEASE = WAKE_TIME
+ENABLED = (4e-6, 8e-6)
+WAKE_START = 1e-6
+WAKE_STOP = 25e-6
+WAKE_BAND = 0.1
+EN_FALL = 1e-6
+DISABLED = (1.001e-3, 2.001e-3)
+
+# Trapezoidal integration leaves a point-to-point sawtooth of about 1 uA on the meter currents, larger than
+# the disabled current and a tenth of the enabled one, so the supply runs use Gear.
+GEAR = "\n.option method=gear\n"
 
 PARAMETERS = ["n_slope", "unit_share", "offset", "park", "a1", "tau1", "lo1", "hi1", "a2", "tau2", "lo2", "hi2",
-              "tau_out", "idd", "idd_off"]
+              "tau_out", "idd", "idd_off", "tau_wake", "wake_charge"]
 
 
 def compile_model(folder):
@@ -116,24 +126,82 @@ def stage_parameters(corner):
 
 
 def supply_current(corner, code):
-    """Output edge and detector current with en high, then low, on the detector's own supply meter.
+    """Output edge and enabled current of the detector on its own supply meter, and the wake-up of a copy
+    beside a running one, which starts from the operating point with en high.
 
     The drop sits on the reverse side, so zc rises once blank falls after the wake-up time; its 10 to 90 %
     rise is a single pole's ln 9 time constants."""
     vdd = corner.vdd
-    dut = "vmeter vdd vddut dc 0\nxdut vddut vss sw swgnd en blank trim4 trim3 trim2 trim1 trim0 zc bunzcd"
-    enable = simulate.pwl([(0, vdd), (EN_FALL, vdd), (EN_FALL + 2e-9, 0)])
+    held = simulate.pwl([(0, vdd), (WAKE_STOP, vdd)])
+    dut = f"""vmeter vdd vddut dc 0
+xdut vddut vss sw swgnd en blank trim4 trim3 trim2 trim1 trim0 zc bunzcd
+
+* waking and running copies, blanked throughout
+vmeterwake vdd vddwake dc 0
+xwake vddwake vss sw swgnd enwake blankheld trim4 trim3 trim2 trim1 trim0 zcwake bunzcd
+vmeterrun vdd vddrun dc 0
+xrun vddrun vss sw swgnd enrun blankheld trim4 trim3 trim2 trim1 trim0 zcrun bunzcd
+venwake venwakesrc 0 {simulate.pwl(simulate.pulse_points(vdd, [WAKE_START]))}
+venrun venrunsrc 0 {held}
+vblankheld vblankheldsrc 0 {held}
+xenwake vdd vss venwakesrc enwake logic_in
+xenrun vdd vss venrunsrc enrun logic_in
+xblankheld vdd vss vblankheldsrc blankheld logic_in
+xloadwake vdd vss zcwake zcbwake flag_load
+xloadrun vdd vss zcrun zcbrun flag_load"""
     blank = simulate.pwl(simulate.pulse_points(vdd, [0.0, RELEASE]))
-    body = simulate.detector(code, waves={"ven": enable, "vblank": blank}, dut=dut)
-    body += simulate.switch_on_dc(output="dc 50m")
-    times, (current, flag) = simulate.transient(corner, "supply", body, DISABLED[1], ["i(vmeter)", "v(zc)"],
-                                                step=10e-9)
+    body = simulate.detector(code, waves={"ven": held, "vblank": blank}, dut=dut)
+    body += simulate.switch_on_dc(output="dc 50m") + GEAR
+    saved = ["i(vmeter)", "v(zc)", "i(vmeterwake)", "i(vmeterrun)", "v(enwake)"]
+    times, (current, flag, waking, running, enable) = simulate.transient(corner, "supply", body, WAKE_STOP, saved,
+                                                                         step=10e-9)
     low = measure.crossing(times, flag, 0.1 * vdd, "rise", RELEASE)
     high = measure.crossing(times, flag, 0.9 * vdd, "rise", low)
     if high > ENABLED[0]:
         raise measure.MeasureError("zc did not rise after the release")
-    return ((high - low) / math.log(9), measure.average(times, current, *ENABLED),
-            measure.average(times, current, *DISABLED))
+
+    wake = wake_up(times, waking, running, enable, vdd)
+    return {"tau_out": (high - low) / math.log(9), "idd": measure.average(times, current, *ENABLED), **wake}
+
+
+def wake_up(times, waking, running, enable, vdd):
+    """tau_wake, wake_charge and the figures beside them from a waking and a running detector's currents.
+
+    The settle time runs from en's mid-supply crossing until the waking current stays within the band of
+    the running one's average, and is ln 10 time constants of the model's ready state. The wake charge is
+    what the waking detector draws from en to the end of the record beyond the model's own rise from its
+    current before en, and the charge over the first wake-up time is printed beside them."""
+    stop = times[-1]
+    started = measure.crossing(times, enable, vdd / 2, "rise")
+    if started + 5 * WAKE_TIME > stop:
+        raise measure.MeasureError(f"en rises at {started:.3g} s, too late in a record that ends at {stop:.3g} s")
+    target = measure.average(times, running, started, stop)
+    settle = measure.settle_time(times, waking, target, WAKE_BAND, started)
+    if settle is None:
+        raise measure.MeasureError(f"the waking detector never stays within {WAKE_BAND:.0%} of the running one")
+    tau = settle / math.log(1 / WAKE_BAND)
+
+    span = stop - started
+    asleep = measure.average(times, waking, times[0] + (started - times[0]) / 2, started)
+    drawn = measure.average(times, waking, started, stop) * span
+    rising = asleep * span + (target - asleep) * (span - tau * (1 - math.exp(-span / tau)))
+    return {"tau_wake": tau, "wake_charge": drawn - rising, "settle": settle,
+            "woken": measure.average(times, waking, started, started + WAKE_TIME) * WAKE_TIME}
+
+
+def disabled_current(corner, code):
+    """Settled supply current with en low and blank high, as the converter holds the detector between
+    deliveries: en falls from the running state and the average is taken over the last millisecond."""
+    vdd = corner.vdd
+    dut = "vmeter vdd vddut dc 0\nxdut vddut vss sw swgnd en blank trim4 trim3 trim2 trim1 trim0 zc bunzcd"
+    enable = simulate.pwl([(0, vdd), (EN_FALL, vdd), (EN_FALL + 2e-9, 0)])
+    body = simulate.detector(code, blank=1, waves={"ven": enable}, dut=dut)
+    body += simulate.switch_on_dc(output="dc 50m") + GEAR
+    times, (current, flag) = simulate.transient(corner, "disabled", body, DISABLED[1], ["i(vmeter)", "v(zc)"],
+                                                step=10e-6)
+    if max(value for moment, value in zip(times, flag) if moment > DISABLED[0]) > 0.1 * vdd:
+        raise measure.MeasureError("zc is not low with en low")
+    return measure.average(times, current, *DISABLED)
 
 
 def model_lines(parameters):
@@ -159,8 +227,9 @@ def main():
     # parameters from the transistors
     code, vth_mv, ron, _ = simulate.threshold_at(corner)
     parameters = stage_parameters(corner)
-    tau_out, idd, idd_off = supply_current(corner, code)
-    parameters.update(tau_out=tau_out, idd=idd, idd_off=idd_off)
+    supply = supply_current(corner, code)
+    parameters.update(tau_out=supply["tau_out"], idd=supply["idd"], idd_off=disabled_current(corner, code),
+                      tau_wake=supply["tau_wake"], wake_charge=supply["wake_charge"])
 
     # model and transistors on the same ramp
     transistors = ramp.ramp(corner, code, vth_mv, ron)
@@ -169,12 +238,16 @@ def main():
     model = ramp.ramp(corner, code, vth_mv, ron, dut=dut, setup=setup, name="ramp_model", threshold_mv=vth_model_mv)
     error = 100 * abs(model["delay_ns"] - transistors["delay_ns"]) / transistors["delay_ns"]
 
+    print(f"temp_c = {corner.temp:g}")
+    print(f"vdd_v = {corner.vdd:g}")
     print(f"trim_code = {code}")
     print(f"ron_ohm = {ron:.4f}")
     print(f"vth_transistor_mv = {vth_mv:.4f}")
     print(f"vth_model_mv = {vth_model_mv:.4f}")
     for name in PARAMETERS:
         print(f"param_{name} = {parameters[name]:.6g}")
+    print(f"wake_settle_us = {supply['settle'] * 1e6:.4f}")
+    print(f"wake_time_charge_pc = {supply['woken'] * 1e12:.3f}")
     print(f"sw_min_v = {min(transistors['sw_min_v'], model['sw_min_v']):.4f}")
     print(f"sw_max_v = {max(transistors['sw_max_v'], model['sw_max_v']):.4f}")
     print(f"delay_transistor_ns = {transistors['delay_ns']:.3f}")

@@ -11,7 +11,7 @@ import measure
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 FAILURES = re.compile(r"^(error|.*\berror:|.*simulation\(s\) aborted|.*timestep too small|.*singular matrix"
-                      r"|.*no such vector|.*measure .* failed|.*could not find)", re.IGNORECASE)
+                      r"|.*no such vector|.*measure .* failed|.*could not find|.*vector .* is not available)", re.IGNORECASE)
 
 
 TRIM_TEMP = 27.0
@@ -95,16 +95,7 @@ def set_code(code, volts):
 
 def run(corner, name, text):
     """Run one deck in the corner's folder; fail on any simulator error."""
-    deck = corner.folder / f"{name}.sp"
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=corner.folder,
-                            timeout=1800)
-    log = result.stdout + result.stderr
-    (corner.folder / f"{name}.log").write_text(log)
-    bad = [line for line in log.splitlines() if FAILURES.match(line.strip())]
-    if result.returncode != 0 or bad:
-        raise measure.MeasureError(f"{name}: ngspice failed ({result.returncode}): " + "; ".join(bad[:3]))
-    return log
+    return run_in(corner.folder, name, text)
 
 
 def switch_on_dc(inductance="100u", resistance=5, output="dc 0"):
@@ -261,3 +252,18 @@ def main(body, name):
     except (measure.MeasureError, subprocess.CalledProcessError) as error:
         print(f"{name}: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+def run_in(folder, name, text, timeout=1800):
+    """Run one deck in the given folder, for runs that signoff does not start; fail on any simulator error."""
+    folder = pathlib.Path(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], capture_output=True, text=True, cwd=folder,
+                            timeout=timeout)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.splitlines() if FAILURES.match(line.strip())]
+    if result.returncode != 0 or bad:
+        raise measure.MeasureError(f"{name}: ngspice failed ({result.returncode}): " + "; ".join(bad[:3]))
+    return log

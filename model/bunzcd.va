@@ -5,7 +5,7 @@
 module bunzcd(vdd, vss, sw, swgnd, en, blank, trim4, trim3, trim2, trim1, trim0, zc);
     inout vdd, vss, sw, swgnd, en, blank, trim4, trim3, trim2, trim1, trim0, zc;
     electrical vdd, vss, sw, swgnd, en, blank, trim4, trim3, trim2, trim1, trim0, zc;
-    electrical stage1, stage2, flag;
+    electrical stage1, stage2, flag, ready;
 
     parameter real n_slope = 1.35 from (0:inf);
     parameter real unit_share = 0.03 from (0:inf);
@@ -22,11 +22,13 @@ module bunzcd(vdd, vss, sw, swgnd, en, blank, trim4, trim3, trim2, trim1, trim0,
     parameter real tau_out = 1e-9 from (0:inf);
     parameter real idd = 8.2e-6 from [0:inf);
     parameter real idd_off = 0.12e-6 from [0:inf);
+    parameter real tau_wake = 1e-6 from (0:inf);
+    parameter real wake_charge = 0.0;
     parameter real logic_width = 5e-3 from (0:inf);
     parameter real out_width = 20e-3 from (0:inf);
     parameter real r_out = 1e3 from (0:inf);
 
-    real supply, ut, code, vth, b_en, b_blank, vsense, x1, x2, target1, target2, level;
+    real supply, ut, code, vth, b_en, b_blank, vsense, x1, x2, target1, target2, awake, level;
 
     analog function real level_of;
         input v, half, width;
@@ -68,13 +70,21 @@ module bunzcd(vdd, vss, sw, swgnd, en, blank, trim4, trim3, trim2, trim1, trim0,
         I(stage2) <+ V(stage2) - target2;
         I(stage2) <+ ddt(tau2 * V(stage2));
 
+        // Wake-up: ready follows en through one pole, and zc is held low until ready reaches 0.9, where
+        // the supply current of the transistors enters its 10 % band. With en high at DC ready is 1.
+        I(ready) <+ V(ready) - b_en;
+        I(ready) <+ ddt(tau_wake * V(ready));
+        awake = level_of(V(ready), 0.9, 0.01);
+
         // output edge, hold and enable
-        level = supply * level_of(V(stage2), 0, out_width) * (1 - b_blank) * b_en;
+        level = supply * level_of(V(stage2), 0, out_width) * (1 - b_blank) * b_en * awake;
         I(flag) <+ V(flag) - level;
         I(flag) <+ ddt(tau_out * V(flag));
         I(zc, vss) <+ (V(zc, vss) - V(flag)) / r_out;
 
-        // supply current
-        I(vdd, vss) <+ idd_off + (idd - idd_off) * b_en;
+        // Supply current: the enabled current follows ready, and the charge that the bias's start-up draws
+        // beyond it is spread over the wake-up in proportion to the rise of ready, so that each wake-up
+        // draws exactly wake_charge more. A negative wake_charge draws less, briefly below zero.
+        I(vdd, vss) <+ idd_off + (idd - idd_off) * b_en * V(ready) + b_en * wake_charge * (b_en - V(ready)) / tau_wake;
     end
 endmodule

@@ -37,17 +37,15 @@ vstore vdeliver vout 0
 cstore vout 0 1m ic=@vout_start@
 rsleep vout 0 2.5meg
 
-* detector on the sensed switch, its own 1.8 V supply and the trimmed code
-vdetector vdd 0 dc 1.8
-ven en 0 dc 1.8
-@trim_sources@
-nzcd vdd 0 sw1 0 en blank trim4 trim3 trim2 trim1 trim0 zc bunzcd_model
-.model bunzcd_model bunzcd @card@
-cflag zc 0 20f
+* detector on the sensed switch with its own supply, or nothing in the timer's runs
+vdetector vdd 0 dc @vdd@
+@detector@
 
-* controller: energize, then deliver from the set edge until the reset
+* Controller: energize, then deliver from the set edge until the reset. The set and the timer's reset are
+* 1 us pulses with 100 ns edges centred on their times, because with steps of up to 1 ms the solver merged
+* the breakpoints of 2 ns edges and stepped over a whole 100 ns pulse.
 venergize energize 0 pulse(0 1.8 0 2n 2n @on_time@ @period@)
-vset setsrc 0 pulse(0 1.8 @set_time@ 2n 2n 100n @period@)
+vset setsrc 0 pulse(0 1.8 @set_start@ 100n 100n 1u @period@)
 @reset_source@
 vone onesrc 0 dc 1.8
 vzero zerosrc 0 dc 0
@@ -63,8 +61,13 @@ ablank deliver_d blank_d blank_timing
 .model blank_timing d_inverter(rise_delay=1n fall_delay=@blank_delay@)
 agatedrive [gate_d] [deliver] gate_drive
 .model gate_drive dac_bridge(out_low=0 out_high=1.8 out_undef=0 t_rise=2n t_fall=2n)
-ablankdrive [blank_d] [blank] blank_drive
-.model blank_drive dac_bridge(out_low=0 out_high=1.8 out_undef=1.8 t_rise=2n t_fall=2n)
+ablankdrive [blank_d] [blank] logic_drive
+.model logic_drive dac_bridge(out_low=0 out_high=@vdd@ out_undef=@vdd@ t_rise=2n t_fall=2n)
+
+* en rises one wake-up time before the set edge on a pulse like the set's, which overlaps the gate drive,
+* and the gate drive holds it until S2 and S4 turn off after the flag
+vwake wake 0 pulse(0 1.8 @wake_start@ 100n 100n @wake_width@ @period@)
+ben en 0 v = @vdd@ * max(on(v(wake)), on(v(deliver)))
 
 * integrators: 1 V is 1 nC or 1 us since the start; smooth gates, since a step in a capacitor's
 * current makes the timestep control fail, and no product with v(vout), which did the same
@@ -74,12 +77,18 @@ bforward_time 0 forward_time i = 0.5 * (1 + tanh(i(vinductor) / 1u)) * on(v(deli
 breverse 0 reverse i = max(-i(vinductor), 0) * on(v(deliver))
 bundelivered 0 undelivered i = max(i(vinductor), 0) * (1 - on(v(deliver))) * on(v(tail))
 bstored 0 stored i = i(vstore)
+bsupplied 0 supplied i = -i(vdetector)
+benabled 0 enabled i = -i(vdetector) * on(v(en))
+bsensing 0 sensing i = -i(vdetector) * on(v(deliver))
 cforward forward 0 1n
 cforward_time forward_time 0 1u
 creverse reverse 0 1n
 cundelivered undelivered 0 1n
 cstored stored 0 1n
-.ic v(forward)=0 v(forward_time)=0 v(reverse)=0 v(undelivered)=0 v(stored)=0
+csupplied supplied 0 1n
+cenabled enabled 0 1n
+csensing sensing 0 1n
+.ic v(forward)=0 v(forward_time)=0 v(reverse)=0 v(undelivered)=0 v(stored)=0 v(supplied)=0 v(enabled)=0 v(sensing)=0
 
 * tail: the first @tail_ns@ ns after the turn-off command, which hold the first forward lobe and none of the ringing
 atailstart deliver_d tail_late_d tail_delay
@@ -93,11 +102,11 @@ pre_osdi @osdi@
 set num_threads=1
 option reltol=1e-4
 option temp=@temp@
-save v(forward) v(forward_time) v(reverse) v(undelivered) v(stored) v(vout) v(vin)
+save v(forward) v(forward_time) v(reverse) v(undelivered) v(stored) v(supplied) v(enabled) v(sensing) v(vout) v(vin)
 tran @period@ @stop@ 0 @max_step@ uic
 linearize
 set wr_singlescale
 set wr_vecnames
-wrdata @table@ v(forward) v(forward_time) v(reverse) v(undelivered) v(stored) v(vout) v(vin)
+wrdata @table@ v(forward) v(forward_time) v(reverse) v(undelivered) v(stored) v(supplied) v(enabled) v(sensing) v(vout) v(vin)
 .endc
 .end

@@ -288,3 +288,29 @@ def test_peaking_refuses_garbled_magnitudes():
     for magnitudes in ([1.0], [], [1.0, float("nan")], [0.0, 1.0], [1.0, -0.5], [1.0, "2"]):
         with pytest.raises(measure.MeasureError):
             measure.peaking(magnitudes)
+
+
+# strict reading of a record's figures
+
+def test_strict_figures_read_names_and_a_prefix():
+    text = "param_a1 = 22.5\nparam_tau1 = 3.1e-08\nron_ohm = 3.86\nother = 7\n"
+    assert measure.strict_figures(text, ["ron_ohm"], prefix="param_") == {
+        "param_a1": 22.5, "param_tau1": 3.1e-08, "ron_ohm": 3.86}
+
+
+def test_strict_figures_refuse_a_repeat_a_nan_or_a_garbled_prefix_line():
+    with pytest.raises(measure.MeasureError):
+        measure.strict_figures("ron_ohm = 3.86\nron_ohm = 3.87\n", ["ron_ohm"])
+    with pytest.raises(measure.MeasureError):
+        measure.strict_figures("ron_ohm = nan\n", ["ron_ohm"])
+    with pytest.raises(measure.MeasureError):
+        measure.strict_figures("ron_ohm = 3.86\nparam_a1 = 2x3\n", ["ron_ohm"], prefix="param_")
+    with pytest.raises(measure.MeasureError):
+        measure.strict_figures("ron_ohm = 3.86\nparam_a1 = 1 2\n", ["ron_ohm"], prefix="param_")
+    with pytest.raises(measure.MeasureError):
+        measure.strict_figures("ron_ohm = 3.86\n", ["ron_ohm", "delay_ns"])
+
+
+def test_strict_figures_leave_other_lines_alone():
+    text = "note = failed\nron_ohm = 3.86\nron_ohm_b = inf\n"
+    assert measure.strict_figures(text, ["ron_ohm"]) == {"ron_ohm": 3.86}

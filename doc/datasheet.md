@@ -86,26 +86,29 @@ The frontend, the input pair with its loads and the DAC's 54 units with their gr
 
 ## Model and converter
 
-`model/bunzcd.va` is a continuous-time Verilog-A model with the macro's pins. It holds the threshold with the DAC's logarithmic law over temperature, two tanh-limited poles for the two stages, the blank park and hold, a smooth output and the supply current. The model bench measures its parameters at the corner from block simulations of the transistors (thresholds at three codes, `.ac` at balance, swings and supply current), then runs the model and the transistors on the same 20 mV/µs ramp. Its parameters at tt come out as below, and on the ramp the model flags in 55.1 ns against 59.8 ns for the transistors, 7.9 % apart, against the specification's 15 %.
+`model/bunzcd.va` is a continuous-time Verilog-A model with the macro's pins. It holds the threshold with the DAC's logarithmic law over temperature, two tanh-limited poles for the two stages, the blank park and hold, a smooth output, the supply current with `en` high and low, and the wake-up. A ready state follows `en` through one pole of `tau_wake` and holds `zc` low until it has risen to 0.9, and the charge that the bias's start-up draws beyond that rise (`wake_charge`) is drawn as it rises. The model bench measures every parameter at the corner from block simulations of the transistors (thresholds at three codes, `.ac` of each stage, swings, the enabled current, the current after 2 ms with `en` low, and the whole detector waking with `blank` high beside a running copy), then runs the model and the transistors on the same 20 mV/µs ramp.
+
+The parameters below come from the model bench that `make converter` ran at tt at each temperature, on an interim netlist in which the start-up and the disabled state were being redesigned, so the wake-up and supply figures will move with the final circuit.
 
 | Parameter | Meaning | tt, 27 °C | −40 °C | 85 °C |
 |---|---|---|---|---|
-| `n_slope`, `unit_share` | step law of the DAC (slope factor and a unit's share of a load) | 1.68, 0.0255 | 1.76, 0.0337 | 1.65, 0.0214 |
-| `a1`, `tau1` | stage 1 gain and time constant | 22.5, 30.8 ns | 23.7, 31.5 ns | 21.9, 32.2 ns |
-| `a2`, `tau2` | stage 2 gain and time constant | 25.1, 24.9 ns | 25.5, 26.8 ns | 24.5, 21.9 ns |
-| `idd`, `idd_off` | supply current enabled and disabled | 8.20, 0.12 µA | 7.28, 0.09 µA | 9.01, 0.18 µA |
-| delay on the ramp, model and transistors | | 55.1, 59.8 ns | 57.8, 60.4 ns | 53.8, 61.7 ns |
+| `n_slope`, `unit_share` | step law of the DAC (slope factor and a unit's share of a load) | 1.67, 0.0256 | 1.77, 0.0335 | 1.65, 0.0214 |
+| `a1`, `tau1` | stage 1 gain and time constant | 22.6, 30.8 ns | 23.8, 31.5 ns | 21.9, 32.2 ns |
+| `a2`, `tau2` | stage 2 gain and time constant | 25.1, 24.8 ns | 25.5, 26.6 ns | 25.9, 24.9 ns |
+| `idd`, `idd_off` | supply current enabled and disabled | 9.11 µA, 1.0 nA | 8.04 µA, 0.22 nA | 10.04 µA, 15.6 nA |
+| `tau_wake`, `wake_charge` | wake-up time constant and the start-up's extra charge | 0.448 µs, 17.8 pC | 0.435 µs, 8.1 pC | 0.566 µs, 24.5 pC |
+| delay on the ramp, model and transistors | | 54.7, 60.1 ns | 56.7, 60.7 ns | 55.6, 61.8 ns |
 
-The model is fast at every temperature, most of all when hot (12.8 % at 85 °C), because the sense inverter's own decision delay is not in it.
+At tt the model flags 9.0 % sooner than the transistors, against the specification's 15 %. Over the nine points of the record it is 6.7 to 13.8 % sooner, most at ff 85 °C, because the sense inverter's own decision delay is not in it.
 
-`make converter` runs the model in a behavioural discontinuous non-inverting buck-boost, fed with at most 2.5 µW from a 1 V source behind 100 kΩ, for 1,000 cycles at −40, 27 and 85 °C, with the model's parameters at each temperature from the model bench. It compares the detector with a fixed timer sized at 27 °C, whose drift follows a simulated kit delay cell (a res_high_po charging a MIM capacitor into a kit inverter, −7.6 % at −40 °C and +7.6 % at 85 °C).
+`make converter` runs the model in a behavioural discontinuous non-inverting buck-boost, fed with at most 2.5 µW from a 1 V source behind 100 kΩ, for 1,000 cycles of 20 ms at tt, ss and ff and at −40, 27 and 85 °C. Each process runs at its locked corner's supply and passives (tt at 1.8 V, ss at 1.62 V with resistors and capacitors high, ff at 1.98 V with them low), with the model's parameters from the model bench there. The controller raises `en` 2 µs before each delivery and lowers it after the flag, and the detector's supply is charged over the whole cycle: the wake-up, the delivery and the disabled rest. The detector is compared with a fixed timer sized at tt 27 °C, whose delay follows a simulated kit delay cell (res_high_po charging a MIM capacitor into a kit inverter) at the point's process, passives and temperature, from 0.72 times its tt 27 °C delay at ff −40 °C to 1.34 times at ss 85 °C, and whose own supply is charged to it. The headline figure is the net energy per cycle of the detector against the timer, each one's delivered energy less its own supply energy, out of about 42 nJ delivered per cycle:
 
-| Temperature | Reverse charge, detector | Reverse charge, timer | Early cut, detector | Early cut, timer |
-|---|---|---|---|---|
-| −40 °C | 43.2 pC | 0.0 pC | 0.0 pC | 93.8 pC |
-| 27 °C | 28.0 pC | 0.3 pC | 0.0 pC | 0.1 pC |
-| 85 °C | 21.5 pC | 127.3 pC | 0.0 pC | 0.0 pC |
+| Net energy per cycle | −40 °C | 27 °C | 85 °C |
+|---|---|---|---|
+| tt | +0.089 nJ | −0.133 nJ | −0.360 nJ |
+| ss | +0.561 nJ | +1.855 nJ | +3.901 nJ |
+| ff | +1.524 nJ | +0.401 nJ | −4.157 nJ |
 
-The figures are per cycle, against 16 to 17 nC delivered per cycle. The timer is exact only where it was sized. Cold it opens early and leaves 94 pC in the inductor for the body diodes, and hot it opens late and lets 127 pC flow back out of the storage capacitor. The detector never cuts early and loses 22 to 43 pC, which is what flows back while the drop climbs from zero to the trimmed threshold, up to one step above zero, and during the flag delay and the 10 ns gate delay. Its figure at 85 °C carries the model's 13 % fast delay, so it is optimistic there. The record is in `doc/converter.md`.
+These figures come from the model, in a record that read the model bench's output of the run above (`python3 model/converter.py --params build/converter/params -j 2`). The detector gains wherever the timer drifts far from zero current: slow and hot the timer lets up to 2.2 nC per cycle flow back, and fast and cold it cuts off 0.68 nC early. It misses its aims at three points. At tt 27 °C, where the timer is exact, it loses 0.133 nJ against the 0.1 nJ allowed, because its own supply takes 0.154 nJ (a 9.1 µA enabled current, a 32 pC wake-up and 1.0 nA disabled). At tt 85 °C and ff 85 °C its disabled current, 15.6 nA and 114 nA, costs 0.56 nJ and 4.5 nJ per cycle and outweighs what it saves. Trim offset 1 (one step lower) cuts the detector's own reverse charge at tt 27 °C from 27.9 pC to 5.0 pC and its loss there from 0.165 to 0.133 nJ, so the record uses offset 1 at every point. The record, with the charges and parameters at each point, is in `doc/converter.md`.
 
-![Reverse charge per cycle against temperature](converter.png)
+![Net energy and lost charge per cycle over temperature](converter.png)
