@@ -32,7 +32,7 @@ WAKE_START = 1e-6
 WAKE_STOP = 25e-6
 WAKE_BAND = 0.1
 EN_FALL = 1e-6
-DISABLED = (1.001e-3, 2.001e-3)
+DISABLED = (5.001e-3, 6.001e-3)
 
 # Trapezoidal integration leaves a point-to-point sawtooth of about 1 uA on the meter currents, larger than
 # the disabled current and a tenth of the enabled one, so the supply runs use Gear.
@@ -197,8 +197,9 @@ def disabled_current(corner, code):
     enable = simulate.pwl([(0, vdd), (EN_FALL, vdd), (EN_FALL + 2e-9, 0)])
     body = simulate.detector(code, blank=1, waves={"ven": enable}, dut=dut)
     body += simulate.switch_on_dc(output="dc 50m") + GEAR
+    # gmin's 1 pS across every reverse-biased junction would outweigh the leakage, as in the supply bench
     times, (current, flag) = simulate.transient(corner, "disabled", body, DISABLED[1], ["i(vmeter)", "v(zc)"],
-                                                step=10e-6)
+                                                step=10e-6, setup=["option gmin=1e-15"])
     if max(value for moment, value in zip(times, flag) if moment > DISABLED[0]) > 0.1 * vdd:
         raise measure.MeasureError("zc is not low with en low")
     return measure.average(times, current, *DISABLED)
