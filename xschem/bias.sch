@@ -10,42 +10,42 @@ C {devices/iopin.sym} -400 -560 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 -520 0 0 {name=p3 lab=en}
 C {devices/opin.sym} -400 -480 0 0 {name=p4 lab=pbias}
 T {Core} 0 -640 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -500 0 0 {name=MP1 L=8 W=4 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -500 0 0 {name=MP1 L=4 W=2 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -530 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 20 -470 0 1 {name=l2 lab=pgate}
 C {devices/lab_pin.sym} -20 -500 0 0 {name=l3 lab=pgate}
 C {devices/lab_pin.sym} 20 -500 0 1 {name=l4 lab=vdd}
-T {W=4 L=8: strong inversion, 1:1 mirror, headroom at ss_cold} 60 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MP2 L=8 W=4 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W=2 L=4: strong inversion, 1:1 mirror, headroom at ss_cold; small gate on pgate for a fast start} 60 -520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MP2 L=4 W=2 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -330 0 1 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l6 lab=ngate}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l7 lab=pgate}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l8 lab=vdd}
-T {W=4 L=8: matches MP1} 60 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MN1 L=4 W=20 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=2 L=4: matches MP1} 60 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MN1 L=2 W=10 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -130 0 1 {name=l9 lab=ngate}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l10 lab=vss}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l11 lab=ngate}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l12 lab=vss}
-T {W=20 L=4: one unit, weak inversion at 0.5 uA, L against DIBL with vdd} 60 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MN2[7:0] L=4 W=20 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=10 L=2: one unit, weak inversion at 0.5 uA; small gate for a fast wake-up, at 8 % over the supply range against 6 % at L=4} 60 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MN2[7:0] L=2 W=10 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 70 0 1 {name=l13 lab=pgate}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l14 lab=nsource}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l15 lab=ngate}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l16 lab=vss}
 T {K=8 units of MN1: n Ut ln 8 = 70 mV across R1} 60 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 20 300 0 0 {name=R1 W=0.69 L=292 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 20 300 0 0 {name=R1 W=0.69 L=302 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l17 lab=nsource}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l18 lab=vss}
 C {devices/lab_pin.sym} 0 300 0 0 {name=l19 lab=vss}
-T {W=0.69 L=292: 135 kOhm sets 0.5 uA a branch} 80 280 0 0 0.2 0.2 {}
+T {W=0.69 L=302: 140 kOhm sets 0.5 uA a branch with the L=2 units} 80 280 0 0 0.2 0.2 {}
 T {Reference copy} 700 -640 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -100 0 0 {name=MN3 L=4 W=20 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -100 0 0 {name=MN3 L=2 W=10 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -130 0 1 {name=l20 lab=pbias}
 C {devices/lab_pin.sym} 720 -70 0 1 {name=l21 lab=vss}
 C {devices/lab_pin.sym} 680 -100 0 0 {name=l22 lab=ngate}
 C {devices/lab_pin.sym} 720 -100 0 1 {name=l23 lab=vss}
-T {W=20 L=4: unit copy of MN1, 0.5 uA into pbias} 760 -120 0 0 0.2 0.2 {}
+T {W=10 L=2: unit copy of MN1, 0.5 uA into pbias} 760 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -500 0 0 {name=MP3 L=8 W=2 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -530 0 1 {name=l24 lab=vdd}
 C {devices/lab_pin.sym} 720 -470 0 1 {name=l25 lab=pbias}
@@ -115,12 +115,12 @@ C {devices/lab_pin.sym} 3520 -470 0 1 {name=l86 lab=wy}
 C {devices/lab_pin.sym} 3480 -500 0 0 {name=l87 lab=pbias}
 C {devices/lab_pin.sym} 3520 -500 0 1 {name=l88 lab=vdd}
 T {W=2 L=8: copy of MP3, the consumers' current} 3560 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 -300 0 0 {name=MNY L=4 W=18.8 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 -300 0 0 {name=MNY L=2 W=9.4 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3520 -330 0 1 {name=l89 lab=wy}
 C {devices/lab_pin.sym} 3520 -270 0 1 {name=l90 lab=vss}
 C {devices/lab_pin.sym} 3480 -300 0 0 {name=l91 lab=ngate}
 C {devices/lab_pin.sym} 3520 -300 0 1 {name=l92 lab=vss}
-T {W=18.8 L=4: 0.94 of MN3, lower edge of the dead band} 3560 -320 0 0 0.2 0.2 {}
+T {W=9.4 L=2: 0.94 of MN3, lower edge of the dead band} 3560 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3500 -100 0 0 {name=MPD L=1 W=1 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3520 -130 0 1 {name=l93 lab=vdd}
 C {devices/lab_pin.sym} 3520 -70 0 1 {name=l94 lab=wy}
@@ -158,12 +158,12 @@ C {devices/lab_pin.sym} 4220 -470 0 1 {name=l114 lab=wu}
 C {devices/lab_pin.sym} 4180 -500 0 0 {name=l115 lab=pbias}
 C {devices/lab_pin.sym} 4220 -500 0 1 {name=l116 lab=vdd}
 T {W=2 L=8: copy of MP3} 4260 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4200 -300 0 0 {name=MNU L=4 W=21.2 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 -300 0 0 {name=MNU L=2 W=10.6 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4220 -330 0 1 {name=l117 lab=wu}
 C {devices/lab_pin.sym} 4220 -270 0 1 {name=l118 lab=vss}
 C {devices/lab_pin.sym} 4180 -300 0 0 {name=l119 lab=ngate}
 C {devices/lab_pin.sym} 4220 -300 0 1 {name=l120 lab=vss}
-T {W=21.2 L=4: 1.06 of MN3, upper edge of the dead band} 4260 -320 0 0 0.2 0.2 {}
+T {W=10.6 L=2: 1.06 of MN3, upper edge of the dead band} 4260 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4200 -100 0 0 {name=MNE L=1 W=1 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4220 -130 0 1 {name=l121 lab=wu}
 C {devices/lab_pin.sym} 4220 -70 0 1 {name=l122 lab=vss}
