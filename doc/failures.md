@@ -12,7 +12,7 @@ Each failure met in simulation while the first cut was built, with its cause and
 
 **Sawtooth on the meter current.** Trapezoidal integration left a point-to-point sawtooth of about 20 % on the meter current in the start-up bench, which moved the settling time. The bench uses Gear integration.
 
-**Supply sensitivity.** The L = 2 µm units of the multiplier showed drain-induced barrier lowering in the current over 1.62 to 1.98 V. The units were lengthened to L = 4 µm.
+**Supply sensitivity.** The L = 2 µm units of the multiplier showed drain-induced barrier lowering in the current over 1.62 to 1.98 V. The units were lengthened to L = 4 µm. For the 2 µs wake-up they went back to W = 10 µm, L = 2 µm, a quarter of the gate area on `ngate`, which raises the reference current's change over 1.62 to 1.98 V at tt from 5.8 % to 7.8 %. R1 was lengthened to 302 µm to bring the current back to 0.5 µA, and the trimmed threshold still holds over the supply range at the three corners.
 
 ## Stage 2
 
@@ -116,6 +116,8 @@ These miss a figure of the plan's budgets but no row of the specification, so th
 **An lvt start-up device leaks.** An lvt MS2 leaked into `ngate` at ff_hot and raised the reference current by 12 %.
 
 **Switching on ngate kicks it.** Timer- and latch-gated drives and a boost pair on the core moved `ngate` by about 10 mV when they switched, 30 % of the current at ss_cold, and a servo left half on at a slowly moving threshold nearly stopped the core.
+
+**The core's own gate area set the wake-up.** With the pbias drive in place the bias core itself was the limit at tt and ss_cold. The consumers' current follows `ngate` at 2.8 %/mV at tt and 3.6 %/mV at ss_cold, and about 1,000 µm² of gate on `ngate` (MN1, the eight MN2 units, MN3 and the drive's copies, each W = 20 µm, L = 4 µm) settled within that band in about 1 µs after the start-up had overcharged it to 0.61 V against 0.506 V at tt, while the pbias drive pulled `pbias` to about 0 V meanwhile. The devices on `ngate` and `pgate` are now a quarter of their area at the same W/L, and the whole detector settles in 0.85, 1.46 and 0.67 µs at tt, ss_cold and ff_hot (second attempt).
 
 **The release counted as settling.** The release's own switching draws about 0.49 pC in 35 ns, far outside a 10 % band, so a settle time measured through the release is never under 2 µs. The enable deck takes the settle time with `blank` held high and checks the false flag in a second run with the release at 2 µs.
 
