@@ -86,7 +86,7 @@ The frontend, the input pair with its loads and the DAC's 54 units with their gr
 
 ## Model and converter
 
-`model/bunzcd.va` is a continuous-time Verilog-A model with the macro's pins. It holds the threshold with the DAC's logarithmic law over temperature, two tanh-limited poles for the two stages, the blank park and hold, a smooth output, the supply current with `en` high and low, and the wake-up. A ready state follows `en` through one pole of `tau_wake` and holds `zc` low until it has risen to 0.9, and the charge that the bias's start-up draws beyond that rise (`wake_charge`) is drawn as it rises. The model bench measures every parameter at the corner from block simulations of the transistors (thresholds at three codes, `.ac` of each stage, swings, the enabled current, the current after 2 ms with `en` low, and the whole detector waking with `blank` high beside a running copy), then runs the model and the transistors on the same 20 mV/µs ramp.
+`model/bunzcd.va` is a continuous-time Verilog-A model with the macro's pins. It holds the threshold with the DAC's logarithmic law over temperature, two tanh-limited poles for the two stages, the blank park and hold, a smooth output, the supply current with `en` high and low, and the wake-up. A ready state follows `en` through one pole of `tau_wake` and holds `zc` low until it has risen to 0.9, and the charge that the bias's start-up draws beyond that rise (`wake_charge`) is drawn as it rises. The model bench measures every parameter at the corner from block simulations of the transistors (thresholds at three codes, `.ac` of each stage, swings, the enabled current, the current 5 to 6 ms after `en` falls, and the whole detector waking with `blank` high beside a running copy), then runs the model and the transistors on the same 20 mV/µs ramp.
 
 The parameters below come from the model bench that `make converter` ran at tt at each temperature, on an interim netlist in which the start-up and the disabled state were being redesigned, so the wake-up and supply figures will move with the final circuit.
 
