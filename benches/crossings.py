@@ -21,12 +21,12 @@ BENCHES = ["threshold", "ramp", "blanking"]
 EXTRA = [("ss_cold", "ramp_code31")]
 
 SHOWN = {
-    "threshold": ["trim_code", "vth_trimmed_mv", "vth_untrimmed_mv", "trim_cover_mv", "step_min_lsb", "step_max_lsb"],
+    "threshold": ["trim_code", "vth_trimmed_mv", "vth_untrimmed_mv", "trim_cover_mv"],
     "ramp": ["trim_code", "vth_trimmed_mv", "slope_mv_per_us", "delay_ns"],
     "ramp_code31": ["trim_code", "vth_trimmed_mv", "slope_mv_per_us", "release_pulses", "delay_ns"],
     "blanking": ["trim_code", "vth_trimmed_mv", "resolve_ns", "false_ns", "switch_across_v"],
 }
-OPTIONAL = {"ramp": ["stage1_gain"], "ramp_code31": ["stage1_gain"], "blanking": ["gate_excess_v", "path_ohm"]}
+OPTIONAL = {"threshold": ["step_min_lsb", "step_max_lsb"], "ramp": ["stage1_gain"], "ramp_code31": ["stage1_gain"], "blanking": ["gate_excess_v", "path_ohm"]}
 
 ROW = re.compile(r"^row (\w+), ([^:]+)")
 
