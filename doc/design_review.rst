@@ -102,7 +102,7 @@ The first cut was read again as a designer would, with runs of its benches, and 
    * - R5
      - ``en`` rising on a forward drop of 9 mV raised ``zc`` for 368 to 1,048 ns while the reference started
      - serious
-     - ``blank`` must be high when ``en`` rises and for 8 µs after it (4 µs suffices at ss_cold); the blank hold in stage 2 runs from the blanking cell's own inverters, so it works with the bias off
+     - ``blank`` must be high when ``en`` rises and for the wake-up time after it, 8 µs at first and 2 µs since R13; the blank hold in stage 2 runs from the blanking cell's own inverters, so it works with the bias off
      - enable bench, ``false_ns`` (row ``enable_false_flag``, at most 0 ns)
      - passes: 0 ns at every corner
    * - R6
@@ -121,8 +121,8 @@ The first cut was read again as a designer would, with runs of its benches, and 
      - with ``en`` low a protective gate fed from the bias falls to a rail while the converter goes on switching
      - serious
      - ``mid`` comes from a divider that runs with ``en`` low; its current counts in the disabled current
-     - blanking bench, reverse-current case with ``en`` = 0; supply bench, ``idd_disabled_ua``
-     - passes: 0.002 to 0.004 V of excess with ``en`` = 0; 0.12 µA disabled at tt
+     - blanking bench, reverse-current case with ``en`` = 0; disabled deck, ``idd_disabled_na`` (R12)
+     - passes: 0.002 to 0.004 V of excess with ``en`` = 0; the divider's current is now part of R12's row
    * - R9
      - five group nets across the common-centroid array join ``d1`` through their switches, so at code 31 ``d1`` may reach about 100 fF
      - moderate
@@ -133,11 +133,80 @@ The first cut was read again as a designer would, with runs of its benches, and 
      - once the frontend is drawn, every bench simulates its extraction, so a circuit fault patched into the cgstage or trimdac schematic changes nothing and goes uncaught
      - moderate
      - the circuit fault that moves a figure of the model is planted in the bias, which stays schematic: ``bias_resistor_half`` draws R1 at half its length, so every bias current doubles. gain2's tail at a quarter of its width was tried first and fails no row (77.6 ns of ramp delay at tt and 87.1 ns at ss_cold, against 100 ns), so it was not kept
-     - ``[[fault]]`` on row ``supply_current``; the model bench's ``param_idd`` moves from 8.20 to 14.63 µA with the fault (a run of the model bench on a patched copy at tt)
+     - ``[[fault]]`` on row ``supply_current``; the model bench's ``param_idd`` moves from 9.09 to 16.50 µA and ``param_a1`` from 22.6 to 36.4 with the fault (a run of the model bench on a patched copy of 2b29eab at tt)
      - passes: the fault fails ``supply_current``
    * - R11
      - the plan allowed 40 minutes of CI where the specification aims at 30
      - moderate
      - 30 minutes on 8 cores for the whole of CI, with the model, logic and flow benches and four faults
      - ``.ci/run`` on a clean clone
-     - passes: 18.5 minutes on 8 cores on a clean clone of fe5242f with an empty HOME, SIGNOFF PASS on both configurations
+     - passes: 28.9 minutes on 8 cores on a clean clone of 9380e15 with an empty HOME, SIGNOFF PASS on both configurations (18.5 minutes on fe5242f, before the disabled and wake-up cases)
+
+Review of the detector in its converter
+---------------------------------------
+
+The signed-off detector was then judged by what it saves in its converter, with its own supply paid, and the plan for that work was read once more before it started. R12 to R15 came out of the first reading and R16 to R20 out of the second; R16 to R18 amend R13 to R15. Unless a row says otherwise, the runs named below are the whole ``signoff run signoff/bunzcd.toml`` and ``signoff run signoff/frontend.toml`` that ``.ci/run`` made on a clean clone of 9380e15, on the extracted frontend with the bias, blanking and gain2 as schematics, and ``make converter``, which runs the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Passes now
+   * - R12
+     - with ``en`` = 0 the detector drew 0.12 µA at tt and 0.50 µA at ff_hot, nearly all of it in ``mid``'s divider, a tenth to a half of what the converter delivers
+     - serious
+     - ``mid`` from four diode-connected pfets (W = 0.42 µm, L = 16 µm) in their own wells, each in weak inversion
+     - supply bench, ``idd_disabled_na``, row ``supply_disabled`` (at most 20 nA at every corner)
+     - passes: 0.037, 0.010 and 0.86 nA at tt, ss_cold and ff_hot, the worst of six cases each
+   * - R13
+     - the wake-up was timed on the bias alone; the whole detector, with about 12 pF on ``pbias``, took about 12 µs at ss_cold
+     - serious
+     - a ``pbias`` drive that compares copies of MP3 and MN3 and lets go inside ±6 %, and the bias core at a quarter of its gate area; the wake-up time is now 2 µs
+     - enable deck, ``settle_us`` (row ``wake_settle``, at most 2 µs), ``false_ns`` with the release at 2 µs; ramp bench, ``delay_woken_ns`` (row ``ramp_delay_woken``, at most 100 ns)
+     - passes: settled in 0.85, 1.46 and 0.67 µs at tt, ss_cold and ff_hot, drawing 38.8, 24.3 and 48.9 pC; woken ramp delay 59.8, 72.2 and 51.7 ns; no false flag
+   * - R14
+     - the converter record held ``en`` high, charged the detector nothing and moved the timer with temperature only
+     - serious
+     - the record raises ``en`` 2 µs before each delivery, charges the detector's waking, enabled and disabled supply from the model and the timer's delay cell supply to the timer, and runs tt, ss and ff at −40, 27 and 85 °C with the model's parameters from the model bench there
+     - ``make converter``, ``doc/converter.md``
+     - partly: the detector gains 0.05 to 3.96 nJ per cycle at eight points, and loses 0.136 nJ at tt 27 °C, where the timer was sized, against an aim of under 0.1 nJ (model)
+   * - R15
+     - the trimmed threshold lies up to one step above zero, so the detector adds its own reverse charge (28 pC per cycle at tt 27 °C)
+     - moderate
+     - input ``offset`` of the search logic: once the search is done, ``trim`` drives the result plus 0 or 1, held at 31
+     - logic bench (both offsets, saturation, ``trim_fail``), reset test, flow; ``make converter`` at both offsets
+     - passes: 0 failures in 29 cases (22 at offset 0, 7 at offset 1), 0 unknown outputs after reset, 0 route violations and 796.9 ns and 0.168 ns of setup and hold slack; offset 1 cuts the reverse charge at tt 27 °C from 27.7 to 4.9 pC per cycle (model) and is used at every other point
+   * - R16
+     - the energy budget did not close at the timer's own point (66 pC of supply charge and 10 pC of own reverse charge)
+     - serious
+     - budget of 16 pC wake-up, 30 pC sensing, 4 pC disabled and 5 pC own reverse charge with offset 1
+     - ``make converter`` at tt 27 °C
+     - fails: the wake-up draws 49 pC per cycle (35 pC of it the start-up's overshoot of ``pbias``), sensing 34 pC and disabled 5 pC, with 4.9 pC of own reverse charge, so the detector loses 0.136 nJ against the timer there (model); listed in ``signoff/pending``
+   * - R17
+     - the frontend's trim and park inverters, gain2's output gate and the blanking cell's gate drive leak at least 16 nA at ff_hot with ``en`` low
+     - serious
+     - off pfets at L = 0.5 µm in the trim and park inverters, hvt ``Mnor2`` and ``Monp2``; the supply bench takes codes 00000, 01101 and 11111 with ``blank`` high and low, after 5 ms with ``en`` low, with gmin at 1 fS
+     - row ``supply_disabled``
+     - passes: as R12
+   * - R18
+     - an offset of two or three steps ships a threshold outside ±4 mV at 85 °C
+     - serious
+     - the offset is one step at most; the threshold bench measures the trimmed code plus one
+     - threshold bench, ``vth_offset_mv``, rows ``threshold_offset`` (four temperature and supply points) and ``threshold_offset_mismatch`` (30 samples)
+     - passes: −0.80 to −0.02 mV at the four points and −0.83 to +0.05 mV on the samples, over the three corners
+   * - R19
+     - a weak ``mid`` divider charges on picoamps at ss_cold, leaving the input unprotected for tens of ms after power-up
+     - moderate
+     - a MIM capacitor from vdd to ``mid`` beside the one to vss, so ``mid`` follows half the supply as it rises
+     - blanking bench, two power-up cases with ``en`` low and ``mid`` from 0 V counted in ``gate_excess_v`` (row ``blanking_gate_excess``), and ``path_woken_ohm`` just after the first release (row ``blanking_path_woken``, at most 1 kΩ)
+     - passes: at most 0.061 V of excess over every case, the power-up cases included; path 578, 838 and 524 Ω at tt, ss_cold and ff_hot
+   * - R20
+     - a settle time judged against the same run's final current passes a start-up that never lets go and gives zero for a dead start
+     - moderate
+     - the enable deck judges against an operating point set to the running state with ``en`` high, and prints 1e6 when the band is never reached or the operating point is dead
+     - enable deck
+     - passes: the running operating point is 9.00, 6.83 and 12.15 µA at tt, ss_cold and ff_hot, and the settle times above are judged against it

@@ -86,7 +86,7 @@ These miss a figure of the plan's budgets but no row of the specification, so th
 
 ## Enable
 
-**Flag at enable.** With `blank` falling as `en` rose on a forward drop of 9 mV, `zc` stood high for 775 ns at tt, and for 97 ns at ss_cold even with 3.5 µs of wake-up time. Holding `blank` high for 4 µs suffices at ss_cold, so the wake-up time is 8 µs.
+**Flag at enable.** With `blank` falling as `en` rose on a forward drop of 9 mV, `zc` stood high for 775 ns at tt, and for 97 ns at ss_cold even with 3.5 µs of wake-up time. Holding `blank` high for 4 µs suffices at ss_cold, so the wake-up time is 8 µs. The whole detector's faster wake-up (see Wake-up) later brought it to 2 µs.
 
 **Function bench without the wake-up time.** On the extracted frontend the function bench counted 3 of 4 cycles at ss_cold. `en` rose at 0.1 µs and the first release came at 4.69 µs, so `blank` covered only 4.6 µs of the 8 µs wake-up time, and the first cycle's flag rose at a forward drop of 12.5 mV while the reference was still settling. The bench now starts its cycles 4 µs later, so the first release comes 8.6 µs after `en`.
 
@@ -132,3 +132,11 @@ These miss a figure of the plan's budgets but no row of the specification, so th
 **Ringing counted as undelivered charge.** Counting all forward inductor current after S2 and S4 opened gave 20 pC per cycle with the detector, which never cuts early. The positive lobes of the ringing after the turn-off were being counted. The record now counts forward current only in the first 300 ns after the turn-off command.
 
 **Timestep failures at the switch edges.** With ngspice's `sw` switches, the timer run stopped at its first early turn-off (timestep too small), and Gear integration stopped at the turn-on of S2 and S4. The switches are now conductances that move on a log scale as the gate crosses 0.9 V, on trapezoidal integration. The run still stopped within a few cycles while an integrator took `i(vstore) * v(vout)` as its current, and ran clean once that product was removed. The record now integrates the stored charge and takes the energy as each cycle's charge at its mean `vout`.
+
+**Narrow control pulses stepped over.** With steps of up to 1 ms between deliveries, the solver dropped the end of a 2 ns edge and once skipped a whole 100 ns pulse: the wake-up pulse in cycle 8 and the timer's reset in cycle 119 at ss 85 °C, each time leaving S2 and S4 on while the storage capacitor fell from 2.5 V to about 0.3 V. `.option minbreak` and a 25 µs maximum step did not help. Set, reset and wake-up are now pulses of at least 1 µs with 100 ns edges centred on their times, and `en` is analog. The timer's turn-off can now be up to 50 ns late, which puts 1.3 pC of reverse charge on it at tt 27 °C.
+
+**Sawtooth on the supply meters.** Trapezoidal integration put a point-to-point sawtooth of about ±1 µA on the model bench's meter currents, which made its 10 % band and the disabled average meaningless. Those runs use Gear integration.
+
+**Wake-up charge undercounted.** A model current that only followed the ready state drew 6.6 pC over the first 2 µs against the transistors' 14.2 pC, because the start-up kicks the current far above its running value. The model now draws the extra charge (`wake_charge`) as the ready state rises.
+
+**Delay cell measured at the wrong level at ff.** At 1.98 V the delay cell's latch cleared at 0.9 V before its output reached half the supply, so the delay measurement failed. Its thresholds are now half the supply.

@@ -9,7 +9,7 @@ Every part leaves wafer test with the trim code that puts its threshold within o
 | temperature | 27 °C |
 | supply `vdd` | 1.8 V |
 | input | `sw` shorted to `swgnd`, both at `vss` |
-| `en` | 1, raised with `blank` = 1, which is held for at least 8 µs (the wake-up time) |
+| `en` | 1, raised with `blank` = 1, which is held for at least 2 µs (the wake-up time) |
 | `blank` | 0 during the search |
 | search clock `clk` | 1 MHz |
 | settling count `settle[3:0]` | 2 |
@@ -18,7 +18,7 @@ Every part leaves wafer test with the trim code that puts its threshold within o
 ## Sequence
 
 1. Power the part at 1.8 V with `en` = 0 and `blank` = 1, and short `sw` to `swgnd`.
-2. Raise `en`, wait 8 µs, then lower `blank`.
+2. Raise `en`, wait 2 µs, then lower `blank`.
 3. Hold `rst_n` low for at least one clock period, release it, and set `settle` to 2.
 4. Raise `start`. The search sets each bit from the MSB down, waits `settle` + 1 clock periods, samples `zc` through two flip-flops and keeps the bit while `zc` is low. A last pass applies the final code once more.
 5. Wait for `done`. The search takes 6 × (`settle` + 2) clock periods, 24 µs with a settling count of 2.
