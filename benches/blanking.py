@@ -23,7 +23,6 @@ EARLY = 0.5e-9
 # Power-up: the supply rises from 0 V with mid at 0 V, and the detector wakes one wake-up time
 # after en rises
 RAMP = 1e-6
-WAKE = 2e-6
 PROBE = 50e-9
 
 PATH = ["xdut", "xblanking"]
@@ -256,9 +255,9 @@ def path_resistance(corner):
 def woken_path(corner):
     """Sense and replica path resistance (ohm) and mid (V) at the end of the wake-up time, from a transient
     in which the supply rises from 0 V with mid at 0 V, en rises once the supply is up and blank falls
-    WAKE later; read PROBE after the release, with 1 uA drawn through each path."""
+    the wake-up time later; read PROBE after the release, with 1 uA drawn through each path."""
     vdd = corner.vdd
-    woken = RAMP + WAKE
+    woken = RAMP + simulate.WAKE_TIME
     moment = woken + PROBE
     stop = moment + 100.3e-9
     supply = simulate.pwl(supply_ramp(vdd, stop))

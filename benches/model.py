@@ -25,8 +25,7 @@ PEAKING = 1.02
 # Output edge after a release one wake-up time into the run, then the enabled current. A second detector
 # wakes with blank held high beside a third that runs from its operating point, and a last run holds en
 # low long enough for the leakage to settle.
-WAKE_TIME = 2e-6
-RELEASE = WAKE_TIME
+RELEASE = simulate.WAKE_TIME
 ENABLED = (4e-6, 8e-6)
 WAKE_START = 1e-6
 WAKE_STOP = 25e-6
@@ -173,7 +172,7 @@ def wake_up(times, waking, running, enable, vdd):
     current before en, and the charge over the first wake-up time is printed beside them."""
     stop = times[-1]
     started = measure.crossing(times, enable, vdd / 2, "rise")
-    if started + 5 * WAKE_TIME > stop:
+    if started + 5 * simulate.WAKE_TIME > stop:
         raise measure.MeasureError(f"en rises at {started:.3g} s, too late in a record that ends at {stop:.3g} s")
     target = measure.average(times, running, started, stop)
     settle = measure.settle_time(times, waking, target, WAKE_BAND, started)
@@ -186,7 +185,7 @@ def wake_up(times, waking, running, enable, vdd):
     drawn = measure.average(times, waking, started, stop) * span
     rising = asleep * span + (target - asleep) * (span - tau * (1 - math.exp(-span / tau)))
     return {"tau_wake": tau, "wake_charge": drawn - rising, "settle": settle,
-            "woken": measure.average(times, waking, started, started + WAKE_TIME) * WAKE_TIME}
+            "woken": measure.average(times, waking, started, started + simulate.WAKE_TIME) * simulate.WAKE_TIME}
 
 
 def disabled_current(corner, code):

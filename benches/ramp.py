@@ -12,7 +12,6 @@ BELOW = 30e-3  # forward peak below the threshold
 START = 3e-6
 DEAD = 20e-9
 RELEASE = 150e-9
-WAKE = 2e-6  # en rises this long before the release in the woken case
 
 
 def ramp(corner, code, vth_mv, ron, forced=False, dut=None, setup=(), name="ramp", threshold_mv=None, slope=SLOPE,
@@ -78,7 +77,7 @@ def main():
     corner = simulate.Corner()
     code, vth_mv, ron, gain = simulate.threshold_at(corner, forced)
     figures = ramp(corner, code, vth_mv, ron, forced is not None)
-    woken = ramp(corner, code, vth_mv, ron, forced is not None, name="ramp_woken", wake=WAKE)
+    woken = ramp(corner, code, vth_mv, ron, forced is not None, name="ramp_woken", wake=simulate.WAKE_TIME)
 
     if "release_pulses" in figures:
         print(f"release_pulses = {figures['release_pulses']}")

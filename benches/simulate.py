@@ -16,6 +16,9 @@ FAILURES = re.compile(r"^(error|.*\berror:|.*simulation\(s\) aborted|.*timestep 
 
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
+
+# blank stays high this long after en rises, the detector's wake-up time
+WAKE_TIME = 2e-6
 FLAGS = [f"flag{code}" for code in range(32)]
 
 # Halvings of the -0.12 V to 0.12 V output range: 30 uV of output, about 6 uV of drop
@@ -255,7 +258,7 @@ def main(body, name):
 
 
 def run_in(folder, name, text, timeout=1800):
-    """Run one deck in the given folder, for runs that signoff does not start; fail on any simulator error."""
+    """Run one deck in the given folder; fail on any simulator error."""
     folder = pathlib.Path(folder)
     deck = folder / f"{name}.sp"
     deck.write_text(text)

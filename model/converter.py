@@ -33,7 +33,7 @@ ON_TIME = 20e-6
 DEAD_TIME = 20e-9
 GATE_DELAY = 10e-9
 BLANK_MARGIN = 40e-9
-WAKE_TIME = 2e-6
+WAKE_TIME = simulate.WAKE_TIME
 TAIL = 300e-9
 EDGE = 100e-9
 WINDING_OHM = 2.0
@@ -186,6 +186,15 @@ def summary(table, vdd):
     }
 
 
+def fill(text, fields, name):
+    """A deck template with each @field@ replaced; a field left over fails."""
+    for field, value in fields.items():
+        text = text.replace(f"@{field}@", value)
+    if "@" in text:
+        raise RecordError(f"{name} has a field that the record does not fill")
+    return text
+
+
 def deck(card, code, ron, vdd, temp, osdi, table, reset_time=None, cycles=CYCLES):
     """The converter deck at one point, with the detector (reset_time None) or the timer ending delivery."""
     text = (MODEL / "converter.sp").read_text()
@@ -213,11 +222,7 @@ def deck(card, code, ron, vdd, temp, osdi, table, reset_time=None, cycles=CYCLES
         "osdi": str(osdi), "temp": f"{temp:g}", "stop": f"{cycles * PERIOD:.9g}", "max_step": f"{PERIOD / 20:.9g}",
         "table": str(table),
     }
-    for name, value in fields.items():
-        text = text.replace(f"@{name}@", value)
-    if "@" in text:
-        raise RecordError("converter.sp has a field that the record does not fill")
-    return text
+    return fill(text, fields, "converter.sp")
 
 
 def cell_deck(header, vdd):
@@ -226,11 +231,7 @@ def cell_deck(header, vdd):
     fields = {"header": str(header), "cells": f"{os.environ['PDK_ROOT']}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
               "vdd": f"{vdd:g}", "half": f"{vdd / 2:g}", "window": f"{CELL_WINDOW:.9g}",
               "idle_from": f"{CELL_IDLE_FROM:.9g}"}
-    for name, value in fields.items():
-        text = text.replace(f"@{name}@", value)
-    if "@" in text:
-        raise RecordError("delay_cell.sp has a field that the record does not fill")
-    return text
+    return fill(text, fields, "delay_cell.sp")
 
 
 def converter(folder, name, card, code, ron, vdd, temp, osdi, reset_time=None, cycles=CYCLES):

@@ -62,18 +62,14 @@ def test_point_at_another_temperature_fails(tmp_path):
 
 def test_missing_or_garbled_parameter_fails(tmp_path):
     text = (CASES / "converter_model.log").read_text()
-    with pytest.raises(measure.MeasureError):
-        converter.bench_point(bench_output(tmp_path / "a", [("tt", 27.0)], text.replace("param_tau_wake = 1.7e-06\n", "")),
-                              "tt", 27.0)
-    with pytest.raises(measure.MeasureError):
-        converter.bench_point(bench_output(tmp_path / "b", [("tt", 27.0)], text.replace("param_a1 = 23", "param_a1 = 2x3")),
-                              "tt", 27.0)
-    with pytest.raises(measure.MeasureError):
-        converter.bench_point(bench_output(tmp_path / "c", [("tt", 27.0)], text.replace("ron_ohm = 3.8633", "ron_ohm = nan")),
-                              "tt", 27.0)
-    with pytest.raises(converter.RecordError):
-        converter.bench_point(bench_output(tmp_path / "d", [("tt", 27.0)], text.replace("vdd_v = 1.8", "vdd_v = 0")),
-                              "tt", 27.0)
+    broken = [("a", "param_tau_wake = 1.7e-06\n", "", measure.MeasureError),
+              ("b", "param_a1 = 23", "param_a1 = 2x3", measure.MeasureError),
+              ("c", "ron_ohm = 3.8633", "ron_ohm = nan", measure.MeasureError),
+              ("d", "vdd_v = 1.8", "vdd_v = 0", converter.RecordError)]
+    for folder, good, bad, error in broken:
+        assert good in text
+        with pytest.raises(error):
+            converter.bench_point(bench_output(tmp_path / folder, [("tt", 27.0)], text.replace(good, bad)), "tt", 27.0)
 
 
 # trim code and offset
