@@ -28,12 +28,14 @@ build/model/bunzcd.osdi: model/bunzcd.va
 	@mkdir -p build/model
 	openvaf $< -o $@
 
-layout: build/layout/frontend.gds
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-build/layout/frontend.gds: layout/frontend.tcl $(NETLISTS)
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout && rm -f $@
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/frontend.tcl >build/layout/frontend.log 2>&1
-	@test -s $@ || { echo "$@: not written, see build/layout/frontend.log" >&2; exit 1; }
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< >build/layout/$*.log 2>&1
+	@test -s $@ || { echo "$@: not written, see build/layout/$*.log" >&2; exit 1; }
 
 plot: doc/frontend.png
 

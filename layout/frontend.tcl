@@ -430,9 +430,17 @@ foreach net $nets {
 }
 set ports {vdd vdd vss vss pbias pbias xs xs xr xr trim4 trim[4] trim3 trim[3] trim2 trim[2] \
     trim1 trim[1] trim0 trim[0] park park d1 d1 dr dr}
+
+# Every port runs out to one right edge, where the macro's channel meets it
+set edge -1e9
 foreach {net name} $ports {
-    set x [expr {[lindex [lsort -real $busx($net)] end] + 0.3}]
-    box values [q [expr {$x - 0.3}]] [q [expr {$level($net) - 0.2}]] [q $x] [q [expr {$level($net) + 0.2}]]
+    set edge [expr {max($edge, [tcl::mathfunc::max {*}$busx($net)] + 1.0)}]
+}
+foreach {net name} $ports {
+    set half [expr {$net eq "d1" ? 0.1 : 0.2}]
+    rect metal2 [expr {[tcl::mathfunc::max {*}$busx($net)] - 0.3}] [expr {$level($net) - $half}] \
+        $edge [expr {$level($net) + $half}]
+    box values [q [expr {$edge - 0.3}]] [q [expr {$level($net) - 0.2}]] [q $edge] [q [expr {$level($net) + 0.2}]]
     label $name FreeSans 0.2um 0 0 0 c metal2
     port make
 }
