@@ -135,10 +135,6 @@ C {devices/lab_pin.sym} 720 -70 0 1 {name=l86 sig_type=std_logic lab=xr}
 C {devices/lab_pin.sym} 680 -100 0 0 {name=l87 sig_type=std_logic lab=off}
 C {devices/lab_pin.sym} 720 -100 0 1 {name=l88 sig_type=std_logic lab=vss}
 T {W=1: carries 1.5 uA while blanked} 760 -120 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 -100 0 0 {name=Cxs m=1 value=5f footprint=1206 device="wire estimate" lvs_ignore=open}
-C {devices/lab_pin.sym} 900 -130 0 0 {name=l89 sig_type=std_logic lab=xs}
-C {devices/lab_pin.sym} 900 -70 0 0 {name=l90 sig_type=std_logic lab=vss}
-T {estimated wiring on xs} 930 -110 0 0 0.2 0.2 {}
 T {replica path} -40 180 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=Mrseries L=0.15 W=4 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l91 sig_type=std_logic lab=rpass}
@@ -158,10 +154,6 @@ C {devices/lab_pin.sym} 420 430 0 1 {name=l100 sig_type=std_logic lab=xr}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l101 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 400 0 1 {name=l102 sig_type=std_logic lab=vdd}
 T {copy of Mgatep, always on} 460 380 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 250 0 0 {name=Cxr m=1 value=5f footprint=1206 device="wire estimate" lvs_ignore=open}
-C {devices/lab_pin.sym} 900 220 0 0 {name=l103 sig_type=std_logic lab=xr}
-C {devices/lab_pin.sym} 900 280 0 0 {name=l104 sig_type=std_logic lab=vss}
-T {estimated wiring on xr} 930 240 0 0 0.2 0.2 {}
 T {pass devices} -440 -180 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 -100 0 0 {name=Mpass L=0.15 W=12 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -380 -130 0 1 {name=l201 sig_type=std_logic lab=sw}
