@@ -303,7 +303,7 @@ foreach net {vdd vss} {
 
 set mimtop [expr {$channelbottom - 2.1}]
 set x [expr {$right + 1.6}]
-foreach {size top bottom} {8 late vss 10 vdd mid 10 mid vss} {
+foreach {size top bottom} {8 late vss 11 mid vdd 10 mid vss} {
     box values 0 0 0 0
     set cell [magic::gencell_create sky130_fd_pr__cap_mim_m3_1 sky130 [list w $size l $size]]
     select cell $cell

@@ -192,10 +192,10 @@ C {devices/lab_pin.sym} 1620 380 0 1 {name=l222 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1580 350 0 0 {name=l223 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 350 0 1 {name=l224 sig_type=std_logic lab=middown}
 T {as Mmidtop1} 1660 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -100 0 0 {name=Cmidtop model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1900 -130 0 0 {name=l225 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1900 -70 0 0 {name=l226 sig_type=std_logic lab=mid}
-T {cap_mim_m3_1 10 x 10 against Cmid: mid follows vdd/2 at power-up, which the diodes take milliseconds to do when cold} 1930 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -100 0 0 {name=Cmidtop model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 -130 0 0 {name=l225 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 1900 -70 0 0 {name=l226 sig_type=std_logic lab=vdd}
+T {cap_mim_m3_1 11 x 11 against Cmid's 10 x 10: mid follows vdd/2 at power-up, which the diodes take milliseconds to do when cold. The extra 40 fF balances the pass gates and wiring that hang mid toward ground. Top plate on mid, as in Cmid, so each bottom plate's substrate capacitance sits on a supply} 1930 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 200 0 0 {name=Cmid model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 170 0 0 {name=l227 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 1900 230 0 0 {name=l228 sig_type=std_logic lab=vss}

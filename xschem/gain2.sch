@@ -43,10 +43,6 @@ C {devices/lab_pin.sym} 120 -70 0 1 {name=l25 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 80 -100 0 0 {name=l26 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 120 -100 0 1 {name=l27 sig_type=std_logic lab=vss}
 T {as Mdiode} 160 -120 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 -100 0 0 {name=Cwire m=1 value=2f footprint=1206 device="wire estimate" lvs_ignore=open}
-C {devices/lab_pin.sym} 300 -130 0 0 {name=l28 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 300 -70 0 0 {name=l29 sig_type=std_logic lab=vss}
-T {estimated wiring on out} 330 -110 0 0 0.2 0.2 {}
 T {current-limited inverter} 460 -480 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -400 0 0 {name=Mload L=16 W=0.42 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -430 0 1 {name=l30 sig_type=std_logic lab=vdd}
