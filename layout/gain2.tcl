@@ -197,6 +197,7 @@ set edge [expr {$first + 6 * $pitch + 1.715 + 0.95}]
 row [list \
     [list $pmos 2 8 vdd pbias tail "" 0] \
     [list $pmos 2 8 vdd pbias tail "" 0] \
+    [list $pmos 2 8 vdd pbias tail "" 0] \
     [list $phvt 1 0.15 norx hold zc vdd 1] \
     [list $pmos 1 0.15 vdd outb norx "" 1]] $edge 0.0
 set x [row [list [list $pmos 0.42 16 outb pbias vdd vdd 0]] $edge $lower]

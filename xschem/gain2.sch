@@ -12,12 +12,12 @@ C {devices/ipin.sym} -400 -180 0 0 {name=p5 lab=dr}
 C {devices/ipin.sym} -400 -150 0 0 {name=p6 lab=hold}
 C {devices/opin.sym} -400 -120 0 0 {name=p7 lab=zc}
 T {tail and pair} -140 -480 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=Mtail[1:0] L=8 W=2 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=Mtail[2:0] L=8 W=2 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -430 0 1 {name=l8 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=l9 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l10 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 20 -400 0 1 {name=l11 sig_type=std_logic lab=vdd}
-T {2 x W=2 L=8: copies of the pbias diode, 1.0 uA tail} 60 -420 0 0 0.2 0.2 {}
+T {3 x W=2 L=8: copies of the pbias diode, 1.5 uA tail, for stage 2's delay with its drawn wiring} 60 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -250 0 0 {name=Min L=0.75 W=5.4 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -80 -280 0 1 {name=l12 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -80 -220 0 1 {name=l13 sig_type=std_logic lab=mirror}
