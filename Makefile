@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 all: netlists layout model function
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/xschem/bunzcd.spice
 
 # xschem wants its own folder under HOME, even when HOME is empty
 build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) | build/xschem
@@ -20,6 +20,10 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) | build/xschem
 
 build/xschem/frontend.spice: xschem/cgstage.sch xschem/trimdac.sch
 
+# The macro's schematic for its LVS: the hand-written top above the leaves' netlists
+build/xschem/bunzcd.spice: spice/bunzcd.spice build/xschem/frontend.spice build/xschem/bias.spice build/xschem/blanking.spice build/xschem/gain2.spice
+	cat build/xschem/frontend.spice build/xschem/bias.spice build/xschem/blanking.spice build/xschem/gain2.spice spice/bunzcd.spice >$@
+
 # Verilog-A model; the model bench compiles its own copy into its run folder
 .PHONY: model
 model: build/model/bunzcd.osdi
@@ -28,11 +32,14 @@ build/model/bunzcd.osdi: model/bunzcd.va
 	@mkdir -p build/model
 	openvaf $< -o $@
 
-LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/shapes.tcl,$(wildcard layout/*.tcl)))
+LEAVES := frontend bias blanking gain2
 
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/bunzcd.gds: $(LEAVES:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/shapes.tcl
 	@mkdir -p build/layout && rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< >build/layout/$*.log 2>&1
 	@test -s $@ || { echo "$@: not written, see build/layout/$*.log" >&2; exit 1; }
