@@ -44,9 +44,9 @@ build/layout/%.gds: layout/%.tcl layout/shapes.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< >build/layout/$*.log 2>&1
 	@test -s $@ || { echo "$@: not written, see build/layout/$*.log" >&2; exit 1; }
 
-plot: doc/frontend.png
+plot: doc/frontend.png doc/bunzcd.png
 
-doc/frontend.png: build/layout/frontend.gds layout/plot.py
+doc/%.png: build/layout/%.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
 
 function: netlists layout

@@ -32,9 +32,11 @@ proc device {type w l x y side {margin 1.35}} {
 # Channel of metal2 buses 0.8 um apart. The upper row's nets get buses of their own
 # above the rest, joined to the lower ones right of everything, because the upper
 # row's risers come down where the lower band's go up and would otherwise meet.
+# pgate runs beside vdd and pbias, away from ngate and vss: coupled to them it lags the
+# supply on a slow ramp, and the start-up's detector then holds MS2 off.
 
-set upperchannel {wu wy kick startup pbias ngate pgate disable en vss vdd}
-set lowerchannel {vdd vss en pbias pgate ngate disable nsource wy wk wu wf}
+set upperchannel {wu wy kick startup disable vss ngate en pbias pgate vdd}
+set lowerchannel {vdd pgate pbias en vss ngate disable nsource wy wk wu wf}
 set channel {}
 foreach net $upperchannel {
     lappend channel up.$net

@@ -137,6 +137,7 @@ set pmos sky130_fd_pr__pfet_01v8
 set plvt sky130_fd_pr__pfet_01v8_lvt
 set phvt sky130_fd_pr__pfet_01v8_hvt
 set nmos sky130_fd_pr__nfet_01v8
+set nlvt sky130_fd_pr__nfet_01v8_lvt
 
 # Pair over mirror: seven columns, dummy A B dummy B A dummy for the pair in 2.7 um
 # fingers and A B S B A for the mirror in 0.5 um fingers, with the sense inverter S
@@ -156,8 +157,11 @@ for {set k 0} {$k < 7} {incr k} {
     lassign [lindex $pair $k] gate drain body
     wire $cx 0.0 $hw $hh 2.7 0.75 [expr {$gate eq "" ? "vdd" : "tail"}] $gate $drain $body 0 $reach
     if {$k == 3} {
-        lassign [device $nmos 0.42 0.15 $x $lower] hw hh cx
-        wire $cx $lower $hw $hh 0.42 0.15 vss out outb "" 0
+        # Msense is wider than the mirror fingers, so it sits lower by the difference,
+        # which keeps its gate pin clear of the mirror bus
+        set sensey [expr {$lower - 0.29}]
+        lassign [device $nlvt 1 0.15 $x $sensey] hw hh cx
+        wire $cx $sensey $hw $hh 1 0.15 vss out outb "" 0
         continue
     }
     lassign [device $nmos 0.5 2 $x $lower] hw hh cx

@@ -50,12 +50,12 @@ C {devices/lab_pin.sym} 520 -370 0 1 {name=l31 sig_type=std_logic lab=outb}
 C {devices/lab_pin.sym} 480 -400 0 0 {name=l32 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 520 -400 0 1 {name=l33 sig_type=std_logic lab=vdd}
 T {W=0.42 L=16: about 0.1 uA, bounds the current while zc is high} 560 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -250 0 0 {name=Msense L=0.15 W=0.42 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -250 0 0 {name=Msense L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 -280 0 1 {name=l34 sig_type=std_logic lab=outb}
 C {devices/lab_pin.sym} 520 -220 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 480 -250 0 0 {name=l36 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 520 -250 0 1 {name=l37 sig_type=std_logic lab=vss}
-T {minimum size: low trip point, 0.5 fF on out} 560 -270 0 0 0.2 0.2 {}
+T {W=1 L=0.15 lvt: discharges outb and its wiring with little overdrive on out, so the flag follows the DC trip point closely; 1.2 fF on out} 560 -270 0 0 0.2 0.2 {}
 T {hold gate} 760 -480 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -400 0 0 {name=Mnor1 L=0.15 W=1 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -430 0 1 {name=l38 sig_type=std_logic lab=vdd}

@@ -68,6 +68,14 @@ These miss a figure of the plan's budgets but no row of the specification, so th
 
 **Shorter d1 wiring, still over budget.** Four changes cut about 2.5 fF from `d1`. The resistor's `d1` end joins the top ML1 drain through a short metal3 jog, not a riser down to the bus. The pair's drains leave at the top of the channel and its gates below the ring, so the M1 risers are 2 µm long and the `d1` bus (now 0.2 µm wide) sits 1.4 µm lower and 3.4 µm below the `dr` load bus. The ML1 drains drop on metal4, because on metal3 they ran 0.3 µm beside the ML2 risers of the next row (`d1` to `dr` fell from 5.8 to 3.2 fF). The extraction now gives 51, 63 and 72 fF at codes 0, 13 and 31 at tt, 74 fF at ss_cold and 71 fF at ff_hot, at the same area. It charges 60 to 80 aF per µm of wire to `d1` on any metal, so 40 fF needs most of the remaining 150 µm gone, together with much of the 3 fF on each steer net. Groups 2 to 0 were also tried right of the pair in mirror image, which saved another 1.2 fF at every code, but the pair must then stay where it is to keep the 159 µm resistor above it off the array's n-well (poly over the well extracts as a varactor), so the row grew by 35 µm and the area by 10 %. That was not kept. Sharing one tap ring across each group's three devices, and one diffusion between each cascode and its two switches, is still the step that could reach the budget.
 
+## Drawn leaves and macro
+
+**Woken path over 1 kΩ at ss_cold once blanking was drawn.** With the blanking cell extracted, the sense path read 1,182 Ω at ss_cold just after the first wake-up, against 838 Ω on the schematic, because `mid` had reached only 0.749 V there (0.779 V on the schematic, 0.81 V at half the supply). The pass devices' gates and the wiring hang about 25 fF of `mid` toward ground and 14 fF toward vdd, and Cmidtop's bottom plate sat on `mid`. Turning Cmidtop so that both capacitors have their top plate on `mid` gave back only 4 mV (1,138 Ω). Cmidtop is now 11 × 11 µm against Cmid's 10 × 10 µm, which balances the load, and `mid` reaches 0.823 V (751 Ω at ss_cold in the blanking bench).
+
+**Ramp delay over 100 ns at ss_cold once gain2 was drawn.** With the four leaves extracted the ramp delay at ss_cold was 100.7 ns. Stage 2 charges its output with about 0.24 µA at 20 mV of overdrive, so every fF there costs 2 to 3 ns, and the drawn cell carries 11.4 fF on `mirror`, 10.3 fF on `outb` and 5.5 fF on `out`, where the schematic had an estimate of 2 fF on `out` alone. A first gain2 layout with longer buses was slower still (58 ns at tt in stage 2's own deck). The tail is now three copies of the pbias diode (1.5 µA), which brings the ramp delay at ss_cold to 90.4 ns and stage 2's own deck to 44.0 ns there, for about 0.5 µA more supply current.
+
+**Bias resistor fault not exactly half.** R1 was first drawn as eight legs of 37.75 µm. Halved for the `bias_resistor_half` fault, a leg of 18.875 µm lands off the 5 nm grid and extracts as 18.88 µm, so the faulty resistor was not the schematic's L = 151. R1 is now ten legs of 30.2 µm, which halve exactly.
+
 ## Crossings
 
 **Gate overshoot on an early release at ss_hot.** At ss, 85 °C and 1.98 V with the passives high, the blanking bench's early case (`blank` falling 3 ns after the low side's driver input) took the transmission gate's `on` node to 2.13 V while `off` fell to −0.06 V at the gate's edge. XMoffp then saw 2.19 V from gate to drain, 0.21 V beyond the supply where the `sw` pin's range allows 0.1 V. The other three crossings stay within 0.1 V. That pass ran while the blanking cell was being changed. With the cell's final delay stage (see Input gate stress below) and the blanking bench on Gear integration, which removed the ringing that was counted as stress, the same crossing gives 0.023 V in `doc/crossings.md`.
