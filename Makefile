@@ -57,11 +57,20 @@ test: pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
+# The locked configuration takes most of the time, so the others run beside it
 signoff: netlists layout | build
-	@set -e; for config in $(CONFIGS); do \
-		signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
-		tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)'; \
-	done
+	@for config in $(filter-out signoff/bunzcd.toml,$(CONFIGS)); do \
+		signoff run $$config >build/signoff-$$(basename $$config .toml).log 2>&1 & \
+	done; \
+	signoff run signoff/bunzcd.toml | tee build/signoff-bunzcd.log; \
+	wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
+		log=build/signoff-$$(basename $$config .toml).log; \
+		[ $$config = signoff/bunzcd.toml ] || cat $$log; \
+		tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	done; \
+	exit $$status
 
 # Crossings that the locked corners leave out, run outside CI; rewrites doc/crossings.md
 CROSSINGS_OUT ?= build/crossings

@@ -2,9 +2,9 @@
 """Threshold bench: trim by the full sweep at 27 C and 1.8 V, then measure the threshold at the corner.
 
 One deck a run, so that a mismatch sample keeps the same devices through trim and measurement. A run
-without a seed at 1.8 V or above measures the threshold at all 32 codes for the step sizes; a mismatch
-sample, or a point at a lower supply, measures it at the trimmed code, the trimmed code plus one (the
-search's offset), the untrimmed code and the two ends."""
+without a seed, below 27 C and at 1.8 V or above measures the threshold at all 32 codes for the step
+sizes; every other run measures it at the trimmed code, the trimmed code plus one (the search's offset),
+the untrimmed code and the two ends."""
 
 import measure
 import simulate
@@ -30,8 +30,9 @@ def deck(corner, every_code):
 
 def main():
     corner = simulate.Corner()
-    # the step sweep is the bench's longest part, and the supply barely moves the steps
-    every_code = not corner.seed and corner.vdd >= simulate.TRIM_VDD
+    # The step sweep is the bench's longest part. The supply barely moves the steps, and the cold end
+    # spreads them most at every process, so the sweep runs there alone.
+    every_code = not corner.seed and corner.vdd >= simulate.TRIM_VDD and corner.temp < simulate.TRIM_TEMP
     text, codes = deck(corner, every_code)
     log = simulate.run(corner, "threshold", text)
     names = simulate.FLAGS + [f"vth{code}" for code in codes] + ["tcode", "tfound", "vthtrim", "ocode", "vthoffset", "sw_min_v", "sw_max_v"]

@@ -27,31 +27,53 @@ proc device {type w l x cy {margin ""}} {
     return [list $hw $hh $cx]
 }
 
-# Levels. The PMOS row is centred on y = 0 and the NMOS row sits close below it,
-# with only the out and mirror tracks between them, so that the pair's drains reach
-# the mirror's on short risers. The other nets of the upper row run above it and the
-# rest below the lower row. d1 runs nearest the pair and a track clear of dr, because
-# every femtofarad on it slows stage 1.
+# Place a ringless generator finger with its diffusion centred on (x, y). With a gate
+# contact on one side only, the generator centres the cell and not the diffusion, so
+# the measured shift of the diffusion from the cell origin is passed in.
+proc finger {type w l contacts shift x y} {
+    box values 0 0 0 0
+    set params [list w $w l $l nf 1 guard 0 topc [expr {$contacts eq "top"}] botc [expr {$contacts eq "bottom"}]]
+    set cell [magic::gencell_create $type sky130 $params]
+    set def [instance list celldef $cell]
+    select cell $cell
+    delete
+    getcell $def child 0 0 parent [q $x] [q [expr {$y - $shift}]]
+    select clear
+}
+
+# A guard ring of tap (nsd or psd) whose contact centre lines run along x1, y1, x2, y2
+proc ring {tap x1 y1 x2 y2} {
+    set contact [expr {$tap eq "nsd" ? "nsc" : "psc"}]
+    foreach layer [list $tap locali] {
+        rect $layer [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y1 + 0.085}]
+        rect $layer [expr {$x1 - 0.085}] [expr {$y2 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]
+        rect $layer [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x1 + 0.085}] [expr {$y2 + 0.085}]
+        rect $layer [expr {$x2 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]
+    }
+    rect $contact [expr {$x1 + 0.4}] [expr {$y1 - 0.085}] [expr {$x2 - 0.4}] [expr {$y1 + 0.085}]
+    rect $contact [expr {$x1 + 0.4}] [expr {$y2 - 0.085}] [expr {$x2 - 0.4}] [expr {$y2 + 0.085}]
+    rect $contact [expr {$x1 - 0.085}] [expr {$y1 + 0.4}] [expr {$x1 + 0.085}] [expr {$y2 - 0.4}]
+    rect $contact [expr {$x2 - 0.085}] [expr {$y1 + 0.4}] [expr {$x2 + 0.085}] [expr {$y2 - 0.4}]
+}
+
+# Levels. Nets that leave the matched block run on metal2 buses, d1, dr, vdd, pbias,
+# tail and norx above it and vss, zc, hold and outb below. d1 runs nearest the pair
+# and a track clear of dr, because every femtofarad on it slows stage 1.
 
 set above {d1 dr vdd pbias tail norx}
-set below {vss hold zc outb}
+set below {vss zc hold outb}
 set y 3.2
 foreach net $above {
     set level($net) $y
     set y [expr {$y + ($net eq "d1" ? 1.6 : 0.8)}]
 }
-
-# out runs on metal3, where no riser crosses it, because each femtofarad on out
-# adds about 2 ns to the stage's delay
-set level(out) -0.8
-set level(mirror) -2.0
 set lower -4.1
 set y [expr {$lower - 2.1}]
 foreach net $below {
     set level($net) $y
     set y [expr {$y - 0.8}]
 }
-set nets [concat $above out mirror $below]
+set nets [concat $above $below]
 foreach net $nets {
     set busx($net) {}
 }
@@ -72,7 +94,7 @@ proc connect {net x y} {
     }
     if {$beside ne ""} {
         rect metal3 $beside [expr {$level($net) - 0.2}] $x [expr {$level($net) + 0.2}]
-    } elseif {$net ne "out"} {
+    } else {
         via2at $x $level($net)
     }
     rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$level($net) + 0.2}]
@@ -82,19 +104,12 @@ proc connect {net x y} {
 
 # Wire a MOS device: source pin left of its ring, drain pin right of it (reach from
 # the centre if given), gate pin above the ring, or below it when flipped, and body
-# pin on the gate's side. An empty body net ties the ring to the source; a dummy
-# shorts every terminal to the source.
+# pin on the gate's side. An empty body net ties the ring to the source.
 proc wire {cx cy hw hh w l source gate drain body flip {reach ""}} {
     set pad [expr {$l / 2.0}]
     set side [expr {$hw + 0.45}]
     rect metal1 [expr {$cx - $side - 0.2}] [expr {$cy - 0.2}] [expr {$cx - $pad - 0.03}] [expr {$cy + 0.2}]
     connect $source [expr {$cx - $side}] $cy
-    if {$gate eq ""} {
-        rect metal1 [expr {$cx - $pad - 0.26}] [expr {$cy - $w / 2.0 - 0.44}] \
-            [expr {$cx + $pad + 0.26}] [expr {$cy + $w / 2.0 + 0.44}]
-        mconat [expr {$cx - $hw}] $cy
-        return
-    }
     if {$reach eq ""} {
         set reach $side
     }
@@ -139,40 +154,92 @@ set phvt sky130_fd_pr__pfet_01v8_hvt
 set nmos sky130_fd_pr__nfet_01v8
 set nlvt sky130_fd_pr__nfet_01v8_lvt
 
-# Pair over mirror: seven columns, dummy A B dummy B A dummy for the pair in 2.7 um
-# fingers and A B S B A for the mirror in 0.5 um fingers, with the sense inverter S
-# in the middle so that out stays within three columns. The mirror's 3.43 um ring
-# sets the pitch, and both rows drop their drains at the mirror's pin x, so that a
-# column's two drains share one riser.
+# Matched block. The pair's fingers (dummy A B B A dummy, Min as A and Mref as B)
+# share one n-tap ring with their gate contacts on top, and the mirror's fingers
+# (dummy A B B A dummy, Mdiode as A and Mout as B) share one p-tap ring below with
+# their gate contacts at the bottom. Both B pairs face their drains to the centre
+# line x = c, so out is a single short metal1 spine from the pair down to the mirror
+# with Msense hung beside it, and the mirror net runs on metal2 well outside it.
 
-set pitch 5.73
-set reach 2.165
 set left 0.0
-set first [expr {$left + 1.35 + 1.715}]
-set pair {{"" "" ""} {d1 mirror vdd} {dr out vdd} {"" "" ""} {dr out vdd} {d1 mirror vdd} {"" "" ""}}
-set mirror {{"" ""} {mirror mirror} {mirror out} {} {mirror out} {mirror mirror} {"" ""}}
-for {set k 0} {$k < 7} {incr k} {
-    set x [expr {$first + $k * $pitch}]
-    lassign [device $plvt 2.7 0.75 $x 0.0] hw hh cx
-    lassign [lindex $pair $k] gate drain body
-    wire $cx 0.0 $hw $hh 2.7 0.75 [expr {$gate eq "" ? "vdd" : "tail"}] $gate $drain $body 0 $reach
-    if {$k == 3} {
-        # Msense is wider than the mirror fingers, so it sits lower by the difference,
-        # which keeps its gate pin clear of the mirror bus
-        set sensey [expr {$lower - 0.29}]
-        lassign [device $nlvt 1 0.15 $x $sensey] hw hh cx
-        wire $cx $sensey $hw $hh 1 0.15 vss out outb "" 0
-        continue
-    }
-    lassign [device $nmos 0.5 2 $x $lower] hw hh cx
-    lassign [lindex $mirror $k] gate drain
-    wire $cx $lower $hw $hh 0.5 2 vss $gate $drain "" 0 $reach
+set c 10.4
+set pairpitch 1.61
+set mirrorpitch 2.86
+set ringtop -2.55
+set sensey [expr {$ringtop - 0.9}]
+set mirrory [expr {$sensey - 1.55}]
+set ringbottom [expr {$mirrory - 0.95}]
+
+for {set k 0} {$k < 6} {incr k} {
+    set offset [expr {$k - 2.5}]
+    finger $plvt 2.7 0.75 top -0.18 [expr {$c + $offset * $pairpitch}] 0.0
+    finger $nmos 0.5 2 bottom 0.155 [expr {$c + $offset * $mirrorpitch}] $mirrory
 }
-set edge [expr {$first + 6 * $pitch + 1.715 + 0.95}]
+ring nsd [expr {$c - 5.1}] -1.75 [expr {$c + 5.1}] 2.05
+rect nwell [expr {$c - 5.365}] -2.015 [expr {$c + 5.365}] 2.315
+ring psd [expr {$c - 8.95}] $ringbottom [expr {$c + 8.95}] $ringtop
+
+# Pair dummies: every terminal joined on metal1 and tied to the ring
+foreach side {-1 1} {
+    set x [expr {$c + $side * 2.5 * $pairpitch}]
+    rect metal1 [expr {$x - 0.635}] -1.35 [expr {$x + 0.635}] 2.25
+    mconat $x 2.05
+    connect vdd $x 2.05
+}
+
+# Pair gates and tail
+foreach side {-1 1} {
+    connect d1 [expr {$c + $side * 1.5 * $pairpitch}] 1.75
+    connect tail [expr {$c + $side * $pairpitch}] 1.1
+}
+rect metal1 [expr {$c - 1.16}] 1.555 [expr {$c + 1.16}] 1.785
+connect dr $c 1.75
+
+# Mirror dummies
+foreach side {-1 1} {
+    set x [expr {$c + $side * 2.5 * $mirrorpitch}]
+    rect metal1 [expr {$x - 1.26}] [expr {$level(vss) - 0.2}] [expr {$x + 1.26}] [expr {$mirrory + 0.25}]
+    mconat $x $ringbottom
+    via1at $x $level(vss)
+    lappend busx(vss) $x
+}
+
+# Mirror sources drop to the ring on local interconnect, under the gate bar
+foreach side {-1 1} {
+    set x [expr {$c + $side * $mirrorpitch}]
+    rect locali [expr {$x - 0.24}] $ringbottom [expr {$x + 0.24}] $mirrory
+}
+
+# mirror: the diode fingers' outer drains, the four gates and the pair's outer drains
+set bar [expr {1.5 * $mirrorpitch + 1.26}]
+rect metal1 [expr {$c - $bar}] [expr {$mirrory - 0.64}] [expr {$c + $bar}] [expr {$mirrory - 0.41}]
+foreach side {-1 1} {
+    set x [expr {$c + $side * (1.5 * $mirrorpitch + 1.145)}]
+    rect metal1 [expr {$x - 0.115}] [expr {$mirrory - 0.64}] [expr {$x + 0.115}] [expr {$mirrory + 0.25}]
+    set x [expr {$c + $side * (1.5 * $pairpitch + 0.52)}]
+    via1at $x -1.15
+    via1at $x [expr {$mirrory - 0.6}]
+    rect metal2 [expr {$x - 0.1}] [expr {$mirrory - 0.6}] [expr {$x + 0.1}] -1.15
+}
+
+# out: both drain pairs, the spine and Msense's gate
+rect metal1 [expr {$c - 0.395}] -1.35 [expr {$c + 0.395}] -1.1
+rect metal1 [expr {$c - 0.4}] $mirrory [expr {$c + 0.4}] [expr {$mirrory + 0.25}]
+rect metal1 [expr {$c - 0.08}] [expr {$mirrory + 0.25}] [expr {$c + 0.08}] -1.35
+set sensex [expr {$c + 0.9}]
+finger $nlvt 1 0.15 bottom 0.155 $sensex $sensey
+rect metal1 [expr {$c - 0.08}] [expr {$sensey - 0.89}] [expr {$sensex + 0.145}] [expr {$sensey - 0.66}]
+
+# Msense's source reaches up to the ring; outb leaves to the right above the mirror
+rect locali [expr {$sensex - 0.305}] [expr {$sensey + 0.5}] [expr {$sensex - 0.135}] $ringtop
+rect metal1 [expr {$sensex + 0.105}] [expr {$sensey - 0.1}] [expr {$c + 9.9}] [expr {$sensey + 0.1}]
+connect outb [expr {$c + 9.9}] $sensey
 
 # The upper row goes on with the tail halves and the nor's series pair, the lower
 # row with the load, turned so that its outb pin faces the sense inverter, and the
 # nor's pull-downs
+
+set edge [expr {$c + 8.95 + 1.6}]
 row [list \
     [list $pmos 2 8 vdd pbias tail "" 0] \
     [list $pmos 2 8 vdd pbias tail "" 0] \
@@ -187,7 +254,7 @@ row [list \
 # The load's well lies closer than 1.27 um to the tails' wells, so one well joins them
 rect nwell [expr {$edge + 1.085}] $lower [expr {$x - 0.685}] 0.0
 
-# Risers of different nets must not overlap on metal3, nor cross the out track
+# Risers of different nets must not overlap on metal3
 set collisions {}
 foreach a $risers {
     foreach b $risers {
@@ -196,14 +263,6 @@ foreach a $risers {
         if {$na < $nb && abs($xa - $xb) < 0.69 && $la < $hb + 0.7 && $lb < $ha + 0.7} {
             lappend collisions "$a / $b"
         }
-    }
-}
-set low [expr {[tcl::mathfunc::min {*}$busx(out)] - 0.7}]
-set high [expr {[tcl::mathfunc::max {*}$busx(out)] + 0.7}]
-foreach riser $risers {
-    lassign $riser net x bottom top
-    if {$net ne "out" && $x > $low && $x < $high && $bottom < $level(out) + 0.5 && $top > $level(out) - 0.5} {
-        lappend collisions "$riser / out track"
     }
 }
 if {[llength $collisions]} {
@@ -215,16 +274,15 @@ set ports {vdd vss pbias d1 dr hold zc}
 foreach net $nets {
     set x1 [expr {[lsearch $ports $net] >= 0 ? $left : [tcl::mathfunc::min {*}$busx($net)] - 0.3}]
     set x2 [expr {[tcl::mathfunc::max {*}$busx($net)] + 0.3}]
-    rect [expr {$net eq "out" ? "metal3" : "metal2"}] $x1 [expr {$level($net) - 0.2}] $x2 [expr {$level($net) + 0.2}]
+    rect metal2 $x1 [expr {$level($net) - 0.2}] $x2 [expr {$level($net) + 0.2}]
 }
 foreach net $ports {
     box values [q $left] [q [expr {$level($net) - 0.2}]] [q [expr {$left + 0.4}]] [q [expr {$level($net) + 0.2}]]
     label $net FreeSans 0.2um 0 0 0 c metal2
     port make
 }
-set x [tcl::mathfunc::min {*}$busx(out)]
-box values [q [expr {$x - 0.2}]] [q [expr {$level(out) - 0.2}]] [q [expr {$x + 0.2}]] [q [expr {$level(out) + 0.2}]]
-label out FreeSans 0.2um 0 0 0 c metal3
+box values [q [expr {$c - 0.08}]] -3.0 [q [expr {$c + 0.08}]] -2.8
+label out FreeSans 0.2um 0 0 0 c metal1
 
 select top cell
 file mkdir build/layout
