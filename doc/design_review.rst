@@ -132,7 +132,7 @@ The first cut was read again as a designer would, with runs of its benches, and 
    * - R10
      - once the frontend is drawn, every bench simulates its extraction, so a circuit fault patched into the cgstage or trimdac schematic changes nothing and goes uncaught
      - moderate
-     - the circuit fault that moves a figure of the model is planted in the bias, which stays schematic: ``bias_resistor_half`` draws R1 at half its length, so every bias current doubles. gain2's tail at a quarter of its width was tried first and fails no row (77.6 ns of ramp delay at tt and 87.1 ns at ss_cold, against 100 ns), so it was not kept
+     - the circuit fault that moves a figure of the model is planted in the bias: ``bias_resistor_half`` draws R1 at half its length, so every bias current doubles. Once the bias was drawn the slip went into ``xschem/bias.sch`` and ``layout/bias.tcl`` alike (ten legs of 15.1 µm), so LVS matches and the extraction carries it. gain2's tail at a quarter of its width was tried first and fails no row (77.6 ns of ramp delay at tt and 87.1 ns at ss_cold, against 100 ns), so it was not kept
      - ``[[fault]]`` on row ``supply_current``; the model bench's ``param_idd`` moves from 9.09 to 16.50 µA and ``param_a1`` from 22.6 to 36.4 with the fault (a run of the model bench on a patched copy of 2b29eab at tt)
      - passes: the fault fails ``supply_current``
    * - R11

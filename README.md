@@ -60,49 +60,49 @@ The macro is 409.1 × 145.0 µm (59,295 µm²), from the GDS and LEF that `layou
 
 ## Results
 
-The figures below come from the whole `signoff run` on both configurations that `.ci/run` made on a clean clone of 9380e15 on 2026-12-23 with an empty HOME (SIGNOFF PASS on both configurations, 28.9 minutes on 8 cores). In every bench the frontend is its Magic extraction (capacitance only), and bias, blanking and gain2 are schematics with junction areas and estimated wire loads, so each bunzcd row below marked "extracted frontend" was simulated that way. The startup deck holds the bias alone, a schematic. signoff labels these rows "on the schematic", but the frontend netlist that it simulates (`build/signoff/bunzcd/netlists/frontend.spice`) is the extraction. Each figure is the worst over the runs that its row makes at that corner: four temperature and supply points for `threshold_trimmed` and `threshold_offset`, 30 mismatch samples where the row asks for them.
+The figures below come from the whole `signoff run` on all six configurations that `.ci/run` made on a clean clone of 6ecd7bc on 2026-12-23 with an empty HOME (SIGNOFF PASS on every configuration, 25.6 minutes on 8 cores). In every bench of `signoff/bunzcd.toml` all four leaves (frontend, bias, blanking, gain2) are their Magic extractions, capacitance only; the startup deck holds the extracted bias alone. signoff labels these rows "on the schematic", but the netlists it simulates are the extractions. Each figure is the worst over the runs that its row makes at that corner.
 
 | Row | Limit | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| threshold_trimmed (−40/85 °C, 1.62/1.98 V) | ±4 mV | extracted frontend | 0.73 mV | 0.79 mV | 0.74 mV |
-| threshold_trimmed_mismatch (30 samples) | ±4 mV | extracted frontend | 0.79 mV | 0.99 mV | 0.88 mV |
-| threshold_offset, trimmed code plus one (own row, −40/85 °C, 1.62/1.98 V) | ±4 mV | extracted frontend | −0.80 mV | −0.72 mV | −0.24 mV |
-| threshold_offset_mismatch (own row, 30 samples) | ±4 mV | extracted frontend | −0.83 mV | −0.79 mV | −0.83 mV |
-| trim_range_covers (30 samples) | ≥ 0 mV | extracted frontend | 10.9 mV | 11.7 mV | 11.5 mV |
-| ramp_delay | ≤ 100 ns | extracted frontend | 59.8 ns | 72.2 ns | 52.0 ns |
-| ramp_delay_woken, `en` 2 µs before the release (own row) | ≤ 100 ns | extracted frontend | 59.8 ns | 72.2 ns | 51.7 ns |
-| blank_recovery | ≤ 150 ns | extracted frontend | 54.3 ns | 74.3 ns | 44.0 ns |
-| blanking_false_flag (own row) | 0 ns | extracted frontend | 0 ns | 0 ns | 0 ns |
-| blanking_gate_excess, power-up cases included (own row) | ≤ 0.1 V | extracted frontend | 0.021 V | 0.061 V | 0.021 V |
-| blanking_path_woken (own row) | ≤ 1 kΩ | extracted frontend | 578 Ω | 838 Ω | 524 Ω |
-| function_gate_excess (own row) | ≤ 0.1 V | extracted frontend | 0.032 V | 0.092 V | 0.027 V |
-| enable_false_flag, release at 2 µs (own row) | 0 ns | extracted frontend | 0 ns | 0 ns | 0 ns |
-| wake_settle (own row) | ≤ 2 µs | extracted frontend | 0.85 µs | 1.46 µs | 0.67 µs |
-| supply_current | ≤ 12 µA at tt | extracted frontend | 9.10 µA | | |
-| supply_disabled (own row) | ≤ 20 nA | extracted frontend | 0.037 nA | 0.010 nA | 0.86 nA |
-| bias_startup | ≤ 10 µs | schematic (bias alone) | 0.59 µs | 1.07 µs | 0.45 µs |
-| function_typical, function_corners | 4 of 4 cycles | extracted frontend | 4 | 4 | 4 |
-| sar_matches_sweep (30 samples) | ≤ 1 LSB | extracted frontend | 0 LSB | 0 LSB | 0 LSB |
-| ripple_threshold_shift (stretch) | ≤ 1 mV | extracted frontend | 0.072 mV | 0.215 mV | 0.161 mV |
-| model_delay_agreement (tt only) | ≤ 15 % | model against extracted frontend | 9.4 % | | |
-| logic_bench (no corners) | 0 failures | RTL around the model | 0 of 29 cases | | |
-| logic_reset (no corners) | 0 outputs | RTL in Icarus | 0 | | |
-| flow_routed (no corners) | 0 violations | stock flow, sky130hd | 0 | | |
-| flow_setup_slack (slow and fast, 5 % derate) | ≥ 0 ns | stock flow, sky130hd | 796.9 ns | | |
-| flow_hold_slack (slow and fast, 5 % derate) | ≥ 0 ns | stock flow, sky130hd | 0.168 ns | | |
+| threshold_trimmed (−40/85 °C, 1.62/1.98 V) | ±4 mV | four extracted leaves | 0.65 mV | 0.81 mV | 0.53 mV |
+| threshold_trimmed_mismatch (30 samples) | ±4 mV | four extracted leaves | 0.86 mV | 0.91 mV | 0.99 mV |
+| threshold_offset (own row) | ±4 mV | four extracted leaves | −0.44 mV | −0.36 mV | −0.55 mV |
+| threshold_offset_mismatch (own row, 30 samples) | ±4 mV | four extracted leaves | −0.83 mV | −0.91 mV | −0.83 mV |
+| trim_range_covers (30 samples) | ≥ 0 mV | four extracted leaves | 10.5 mV | 11.6 mV | 11.1 mV |
+| ramp_delay | ≤ 100 ns | four extracted leaves | 65.0 ns | 73.6 ns | 57.2 ns |
+| ramp_delay_woken (own row) | ≤ 100 ns | four extracted leaves | 65.1 ns | 73.9 ns | 57.9 ns |
+| blank_recovery | ≤ 150 ns | four extracted leaves | 53.1 ns | 74.6 ns | 42.7 ns |
+| blanking_false_flag (own row) | 0 ns | four extracted leaves | 0 ns | 0 ns | 0 ns |
+| blanking_gate_excess (own row) | ≤ 0.1 V | four extracted leaves | 0.032 V | 0.051 V | 0.023 V |
+| blanking_path_woken (own row) | ≤ 1 kΩ | four extracted leaves | 628 Ω | 751 Ω | 592 Ω |
+| function_gate_excess (own row) | ≤ 0.1 V | four extracted leaves | 0.038 V | 0.055 V | 0.049 V |
+| enable_false_flag (own row) | 0 ns | four extracted leaves | 0 ns | 0 ns | 0 ns |
+| wake_settle (own row) | ≤ 2 µs | four extracted leaves | 0.94 µs | 1.73 µs | 0.72 µs |
+| supply_current | ≤ 12 µA at tt | four extracted leaves | 9.36 µA | | |
+| supply_disabled (own row) | ≤ 20 nA | four extracted leaves | 0.039 nA | 0.011 nA | 0.86 nA |
+| bias_startup | ≤ 10 µs | extracted bias alone | 0.75 µs | 2.04 µs | 0.49 µs |
+| function_typical, function_corners | 4 of 4 cycles | four extracted leaves | 4 | 4 | 4 |
+| sar_matches_sweep (30 samples) | ≤ 1 LSB | four extracted leaves | 0 LSB | 0 LSB | 0 LSB |
+| ripple_threshold_shift (stretch) | ≤ 1 mV | four extracted leaves | 0.070 mV | 0.158 mV | 0.215 mV |
+| model_delay_agreement (tt only) | ≤ 15 % | model against four extracted leaves | 10.4 % | | |
+| logic_bench, logic_reset, flow_routed (no corners) | 0 | RTL, stock flow | 0 | | |
+| flow_setup_slack, flow_hold_slack | ≥ 0 ns | stock flow, sky130hd | 796.9 ns, 0.168 ns | | |
 
-The specification asks for the mismatch rows and the search on the schematic; here they run on the extracted frontend, which is the stricter case. The function bench's gate figure at ss_cold, 0.092 V against 0.1 V, is set by the bench's own kit nand2, which drives `blank` about 94 mV above the supply just before it falls; a driver that kicks harder would use up the rest of the margin. The ripple bench reads the specification's 50 mV as 50 mV peak on the supply source (100 mV peak to peak at the pin), stepped over eight phases against the crossing.
+Rows of the drawn leaves' own configurations and of the macro, from the same run (each with DRC clean in KLayout and Magic and LVS matched):
 
-The drawn frontend's own configuration, `signoff/frontend.toml`, from the same CI run (SIGNOFF PASS): DRC has no error in KLayout's deck or Magic's rules, LVS matches the schematic, and the planted layout fault (`dac_unit_open`, one DAC unit's drain left off its group track) fails LVS. Its area is 27,804 µm².
+| Configuration and row | Limit | Source | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| bias: reference_current | 0.25 to 0.79 µA | extracted bias | 0.489 µA | 0.326 µA | 0.680 µA |
+| blanking: sense_path_resistance | ≤ 1 kΩ | extracted blanking with the leaves' schematics as load | 630 Ω | 796 Ω | 589 Ω |
+| gain2: stage2_delay | ≤ 55 ns | extracted gain2 | 17.3 ns | 24.0 ns | 12.3 ns |
+| frontend: stage1_gain | 20 to 40 | extracted frontend | 23.3 | 23.3 | 23.8 |
+| macro: macro_ramp_delay | ≤ 100 ns | whole extracted macro | 66.8 ns | 75.4 ns | 58.8 ns |
 
-| Figure of the frontend alone (extracted) | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| stage1_gain at code 01101 | 20 to 40 | 23.3 | 23.3 | 23.8 |
-| capacitance on `d1` at codes 0, 13 and 31 | plan's budget 40 fF, no row | 51, 63, 72 fF | 52, 64, 74 fF | 49, 61, 71 fF |
+The macro row runs the same ramp bench as `ramp_delay`, on the macro's whole extraction. It is 1.8 to 1.9 ns slower than on the four separately extracted leaves at every corner, because only the macro's extraction holds the channel's tracks between the leaves, about 25 µm of metal2 and metal4 stubs and metal3 track on each of `d1`, `dr`, `xs` and `xr`.
 
-The capacitance on `d1` misses the plan's 40 fF budget even with a cascode per DAC group (see `doc/failures.md`). It fails no row, because the ramp delay on the extraction stays at or below 72.2 ns at every corner, and `make crossings` gives 70.0 ns at code 31 at ss_cold, the slowest code.
+The specification asks for the mismatch rows and the search on the schematic; here they run on the four extracted leaves, which is the stricter case. The ripple bench reads the specification's 50 mV as 50 mV peak on the supply source (100 mV peak to peak at the pin), stepped over eight phases against the crossing.
 
-Figures that the design review asks the benches to show, from the same CI run:
+Figures that the design review asks the benches to show, from the CI run on 9380e15, before the leaves other than the frontend were drawn (not yet gathered again from the run on 6ecd7bc, whose step sweep now runs at the −40 °C points only):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -120,11 +120,11 @@ Figures that the design review asks the benches to show, from the same CI run:
 
 The model bench measures the model's parameters at tt from block simulations of the transistors (thresholds at codes 0, 13 and 31, `.ac` of each stage, swings, supply current enabled and 5 to 6 ms after `en` falls, output edge, and the whole detector waking with `blank` high beside a running copy, which gives the ready state's time constant and the start-up's extra charge), then runs the model and the transistors on the same 20 mV/µs ramp, each delay counted from its own threshold: 54.2 ns for the model against 59.8 ns for the transistors. The same bench at −40 and 85 °C, run for the converter record, gives 6.6 % and 15.2 %, so the model is fast at every temperature, most of all when hot, because the sense inverter's own delay is not in it. The logic bench runs `rtl/trim_sar.sv` in Icarus through d_cosim around the model with its input shorted, at 20 offsets across the trim range and one beyond each end, and checks each end code against the model's own sweep and `trim_fail`. Seven of those cases run again with the search's `offset` input set, among them both ends and code 30, and check that `trim` drives the result plus one, held at 31, with `trim_fail` unchanged. The flow script `flow/flow.sh` runs the kit's stock OpenROAD flow on trim_sar at 1 MHz on a 70 × 70 µm die (1,690 µm² of cells), and reads the slack at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate.
 
-Four faults are planted, each a patch under `tests/faults/` that signoff applies to a copy: `no_startup` (the bias loses its start-up device) fails `bias_startup`, `bias_resistor_half` (the bias resistor at half its length, which moved the model's `idd` from 9.09 to 16.50 µA and `a1` from 22.6 to 36.4 in a run of the model bench on a patched copy of 2b29eab at tt) fails `supply_current`, `sar_keeps_on_high` (the search keeps a bit on `zc` = 1) fails `logic_bench`, and `dac_unit_open` (a DAC unit's drain left off its track) fails the frontend's LVS. In the same CI run every fault was caught, and the faults check passed on both configurations.
+Five faults are planted, each a patch under `tests/faults/` that signoff applies to a copy. `no_startup` (the bias loses its start-up device MS2) and `bias_resistor_half` (R1 drawn at half its length, ten legs of 15.1 µm) are slips drawn in both `xschem/bias.sch` and `layout/bias.tcl`, so LVS still matches and the extraction carries them, and they fail `bias_startup` and `supply_current`. An earlier run of the model bench on a patched copy of 2b29eab at tt, with the bias still a schematic, moved the model's `idd` from 9.09 to 16.50 µA and `a1` from 22.6 to 36.4 with `bias_resistor_half`; that run was not repeated on the drawn bias. `sar_keeps_on_high` (the search keeps a bit on `zc` = 1) fails `logic_bench`, `dac_unit_open` (a DAC unit's drain left off its track) fails the frontend's LVS, and `trim_pins_swapped` (the `trim[0]` and `trim[1]` pin labels on each other's tracks) fails the macro's LVS.
 
 `make converter`, run outside CI (8.7 minutes on 6 cores, on the design of 9380e15), runs the model in a behavioural discontinuous buck-boost for 1,000 cycles at tt, ss and ff and at −40, 27 and 85 °C, against a fixed timer sized at tt 27 °C whose delay follows a kit delay cell at each point. The controller raises `en` 2 µs before each delivery and lowers it after the flag, and each side pays its own supply. The detector, with the search's offset set, gains 0.05 to 3.96 nJ per cycle against the timer at eight of the nine points, out of about 42 nJ delivered, and loses 0.136 nJ at tt 27 °C, where the timer is exact, against an aim of under 0.1 nJ. Its own supply takes 0.159 nJ per cycle there, 49 pC of it the wake-up, of which 35 pC is the start-up's drive of `pbias`, which overshoots. These figures come from the model. The table is in `doc/converter.md`.
 
-`signoff/pending`, which CI prints, holds one item: the converter record's loss at tt 27 °C above. Every row is met, every fault is caught, and every part of the specification is built.
+`signoff/pending`, which CI prints, holds three items: the converter record's loss at tt 27 °C above, from the model on the design before the leaves were drawn and not rerun since; the blanking bench's path decks, which still drive the cell from ideal sources without the frontend as load (the blanking configuration's own deck measures the same path through kit buffers and resistors); and the model bench's stage-2 delay, taken at the balance point where the sense inverter adds a slow pole-zero pair, on which the 10.4 % of `model_delay_agreement` rests. Every row is met and every fault is caught.
 
 ## Layout of the repository
 

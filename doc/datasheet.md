@@ -41,7 +41,7 @@ Over the whole `sw` range no gate of the detector sees more than the supply plus
 
 ## Electrical characteristics
 
-Figures come from the whole `signoff run` that `.ci/run` made on a clean clone of 9380e15 on 2026-12-23 (SIGNOFF PASS on both configurations), at tt (27 °C, 1.8 V), ss_cold (ss, −40 °C, 1.62 V) and ff_hot (ff, 85 °C, 1.98 V), and from 30 fixed-seed mismatch samples at each corner where a row asks for them. "Extracted" marks the frontend (cgstage and trimdac) simulated from its Magic extraction, capacitance only, with bias, blanking and gain2 as schematics with junction areas and estimated wire loads. Min and max are taken over every corner and sample that the row runs, and typical is tt without mismatch, where the row has such a run.
+Figures in the table below come from the whole `signoff run` that `.ci/run` made on a clean clone of 9380e15 on 2026-12-23, before bias, blanking and gain2 were drawn; the README's results give the run on 6ecd7bc with all four leaves extracted (SIGNOFF PASS on both configurations), at tt (27 °C, 1.8 V), ss_cold (ss, −40 °C, 1.62 V) and ff_hot (ff, 85 °C, 1.98 V), and from 30 fixed-seed mismatch samples at each corner where a row asks for them. "Extracted" marks the frontend (cgstage and trimdac) simulated from its Magic extraction, capacitance only, with bias, blanking and gain2 as schematics with junction areas and estimated wire loads. Min and max are taken over every corner and sample that the row runs, and typical is tt without mismatch, where the row has such a run.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -85,9 +85,23 @@ The trim logic `rtl/trim_sar.sv` goes through the kit's stock OpenROAD flow for 
 
 ## Layout
 
-The frontend, the input pair with its loads and the DAC's 54 units with their group cascodes, is drawn in Magic by `layout/frontend.tcl`. The input pair and the loads are interdigitated with dummies, the DAC is a common-centroid array inside a dummy ring, and the six resistor legs lie side by side. It passes the kit's DRC and matches its schematic in LVS. Its area is 27,579 µm².
+The macro is 409.1 × 145.0 µm (59,295 µm²). It holds the four drawn leaves, a channel of straight metal3 tracks between the frontend and a column of the other three, and the pins on metal3 at the bottom edge. Every leaf and the macro pass the kit's DRC in KLayout and Magic and match their schematics in LVS, and the LEF abstract `build/layout/bunzcd.lef` passes signoff's LEF check.
 
-![Frontend layout](frontend.png)
+| Leaf | Area | Matching drawn |
+|---|---|---|
+| frontend | 27,879 µm² | input pair and loads interdigitated with dummies, the DAC's 54 units in common centroid in a dummy ring, six resistor legs side by side |
+| bias | 9,191 µm² | mirror pair interdigitated between dummies, eight multiplier units around the diode device, R1 as ten legs between dummy legs |
+| blanking | 2,935 µm² | sense path and replica as mirror images about one axis |
+| gain2 | 1,083 µm² | input pair and mirror each interdigitated in one shared ring with dummies |
+
+| Pin | Metal | Side | Centre from the left edge |
+|---|---|---|---|
+| trim[4] to trim[0] | met3 | bottom | 262.335 to 267.135 µm, 1.2 µm apart |
+| vdd, vss | met3, 0.8 µm wide | bottom | 269.535 µm, 273.135 µm |
+| en, blank, zc | met3 | bottom | 279.135, 280.335, 281.535 µm |
+| swgnd, sw | met3 | bottom | 282.735, 283.935 µm |
+
+![Macro layout](bunzcd.png)
 
 ## Model and converter
 
