@@ -64,7 +64,7 @@ The plan was reviewed before any circuit was designed. The table keeps each find
 Review of the first cut and of the plan for the drawn core
 ----------------------------------------------------------
 
-The first cut was read again as a designer would, with runs of its benches, and the plan for the drawn core was then read without simulation. Findings R1 to R9 came out of those two readings; R6 to R8 amend R1 and R2. R10 and R11 came out of a reading of the plan for the model, the trim logic's bench and flow, and the last faults. The runs named below are the whole ``signoff run signoff/bunzcd.toml`` and ``signoff run signoff/frontend.toml`` that ``.ci/run`` makes, on the extracted frontend with the other cells as schematics, and ``make crossings``; the README gives their figures.
+The first cut was read again as a designer would, with runs of its benches, and the plan for the drawn core was then read without simulation. Findings R1 to R9 came out of those two readings; R6 to R8 amend R1 and R2. R10 and R11 came out of a reading of the plan for the model, the trim logic's bench and flow, and the last faults. The runs named below are the whole ``signoff run`` on every configuration that ``.ci/run`` made on a clean clone of 6ecd7bc, with all four leaves extracted, unless a row names another run (``make crossings`` ran once, on fe5242f's design); the README gives their figures.
 
 .. list-table::
    :header-rows: 1
@@ -80,13 +80,13 @@ The first cut was read again as a designer would, with runs of its benches, and 
      - serious
      - Mpass, an lvt nfet with its gate at ``mid`` (half the supply from two diode-connected lvt pfets, on with ``en`` low), stands between ``sw`` and the T-switch, and Mrpass copies it in the replica path; the series devices went to W = 4 µm to keep the path under 1 kΩ
      - blanking bench with the reverse-current switch-off at ``en`` = 1 and 0, and the function bench, each printing ``gate_excess_v`` (rows ``blanking_gate_excess`` and ``function_gate_excess``, at most 0.1 V)
-     - passes: ``gate_excess_v`` 0.021 to 0.061 V in the blanking bench and 0.028 to 0.092 V in the function bench, with ``sw`` up to 2.54 V; the sensing path is 500 to 702 Ω
+     - passes: ``gate_excess_v`` 0.023 to 0.051 V in the blanking bench and 0.038 to 0.055 V in the function bench; the woken sensing path is 592 to 751 Ω
    * - R2
      - a release 5 ns before the end of body-diode conduction put 2.6 V from the series gate to ``sw``
      - serious
      - ``blank`` falls at least 1 ns after the low-side driver's input rises (0.35 ns is the least that holds the gate bound at ss_cold); stated in the README's port table
      - blanking bench, fourth case released 0.75 to 1.0 ns after the driver's input, counted in ``gate_excess_v`` and ``false_ns``
-     - passes: the early case counts in the same 0.021 to 0.061 V, with no false flag
+     - passes: the early case counts in the same 0.023 to 0.051 V, with no false flag
    * - R3
      - the stretch row ``ripple_threshold_shift`` had no bench
      - serious
@@ -128,7 +128,7 @@ The first cut was read again as a designer would, with runs of its benches, and 
      - moderate
      - a pfet_01v8_lvt cascode per group, gate on ``dr``, between the group net and its steering pair; group tracks 1.2 µm apart
      - frontend bench, ``cd1_code0_ff``, ``cd1_code13_ff`` and ``cd1_code31_ff``; ``make crossings``, ramp at code 31 at ss_cold
-     - partly: the extraction gives 49 to 74 fF against the plan's 40 fF budget, so the budget is missed, but no row fails: the ramp delay is at most 71.7 ns at the three corners and 70.0 ns at code 31 at ss_cold
+     - partly: the extraction gives 49 to 74 fF against the plan's 40 fF budget, so the budget is missed, but no row fails: the ramp delay is at most 73.6 ns at the three corners and 70.0 ns at code 31 at ss_cold
    * - R10
      - once the frontend is drawn, every bench simulates its extraction, so a circuit fault patched into the cgstage or trimdac schematic changes nothing and goes uncaught
      - moderate
@@ -140,12 +140,12 @@ The first cut was read again as a designer would, with runs of its benches, and 
      - moderate
      - 30 minutes on 8 cores for the whole of CI, with the model, logic and flow benches and four faults
      - ``.ci/run`` on a clean clone
-     - passes: 28.9 minutes on 8 cores on a clean clone of 9380e15 with an empty HOME, SIGNOFF PASS on both configurations (18.5 minutes on fe5242f, before the disabled and wake-up cases)
+     - passes: 25.6 minutes on 8 cores on a clean clone of 6ecd7bc with an empty HOME, SIGNOFF PASS on all six configurations (28.9 minutes on 9380e15 before the leaves were drawn, with the step sweep at every 1.98 V point and the configurations one after another)
 
 Review of the detector in its converter
 ---------------------------------------
 
-The signed-off detector was then judged by what it saves in its converter, with its own supply paid, and the plan for that work was read once more before it started. R12 to R15 came out of the first reading and R16 to R20 out of the second; R16 to R18 amend R13 to R15. Unless a row says otherwise, the runs named below are the whole ``signoff run signoff/bunzcd.toml`` and ``signoff run signoff/frontend.toml`` that ``.ci/run`` made on a clean clone of 9380e15, on the extracted frontend with the bias, blanking and gain2 as schematics, and ``make converter``, which runs the model.
+The signed-off detector was then judged by what it saves in its converter, with its own supply paid, and the plan for that work was read once more before it started. R12 to R15 came out of the first reading and R16 to R20 out of the second; R16 to R18 amend R13 to R15. Unless a row says otherwise, the runs named below are the whole ``signoff run`` on every configuration that ``.ci/run`` made on a clean clone of 6ecd7bc, with all four leaves extracted, and ``make converter`` (model), which ran once on 9380e15's design and not since.
 
 .. list-table::
    :header-rows: 1
@@ -161,13 +161,13 @@ The signed-off detector was then judged by what it saves in its converter, with 
      - serious
      - ``mid`` from four diode-connected pfets (W = 0.42 µm, L = 16 µm) in their own wells, each in weak inversion
      - supply bench, ``idd_disabled_na``, row ``supply_disabled`` (at most 20 nA at every corner)
-     - passes: 0.037, 0.010 and 0.86 nA at tt, ss_cold and ff_hot, the worst of six cases each
+     - passes: 0.039, 0.011 and 0.86 nA at tt, ss_cold and ff_hot, the worst of six cases each
    * - R13
      - the wake-up was timed on the bias alone; the whole detector, with about 12 pF on ``pbias``, took about 12 µs at ss_cold
      - serious
      - a ``pbias`` drive that compares copies of MP3 and MN3 and lets go inside ±6 %, and the bias core at a quarter of its gate area; the wake-up time is now 2 µs
      - enable deck, ``settle_us`` (row ``wake_settle``, at most 2 µs), ``false_ns`` with the release at 2 µs; ramp bench, ``delay_woken_ns`` (row ``ramp_delay_woken``, at most 100 ns)
-     - passes: settled in 0.85, 1.46 and 0.67 µs at tt, ss_cold and ff_hot, drawing 38.8, 24.3 and 48.9 pC; woken ramp delay 59.8, 72.2 and 51.7 ns; no false flag
+     - passes: settled in 0.94, 1.73 and 0.72 µs at tt, ss_cold and ff_hot, drawing 46.2, 23.5 and 58.7 pC; woken ramp delay 65.1, 73.9 and 57.9 ns; no false flag
    * - R14
      - the converter record held ``en`` high, charged the detector nothing and moved the timer with temperature only
      - serious
@@ -197,16 +197,16 @@ The signed-off detector was then judged by what it saves in its converter, with 
      - serious
      - the offset is one step at most; the threshold bench measures the trimmed code plus one
      - threshold bench, ``vth_offset_mv``, rows ``threshold_offset`` (four temperature and supply points) and ``threshold_offset_mismatch`` (30 samples)
-     - passes: −0.80 to −0.02 mV at the four points and −0.83 to +0.05 mV on the samples, over the three corners
+     - passes: −0.55 to −0.08 mV at the four points and −0.91 to +0.06 mV on the samples, over the three corners
    * - R19
      - a weak ``mid`` divider charges on picoamps at ss_cold, leaving the input unprotected for tens of ms after power-up
      - moderate
      - a MIM capacitor from vdd to ``mid`` beside the one to vss, so ``mid`` follows half the supply as it rises
      - blanking bench, two power-up cases with ``en`` low and ``mid`` from 0 V counted in ``gate_excess_v`` (row ``blanking_gate_excess``), and ``path_woken_ohm`` just after the first release (row ``blanking_path_woken``, at most 1 kΩ)
-     - passes: at most 0.061 V of excess over every case, the power-up cases included; path 578, 838 and 524 Ω at tt, ss_cold and ff_hot
+     - passes: at most 0.051 V of excess over every case, the power-up cases included; path 628, 751 and 592 Ω at tt, ss_cold and ff_hot, after Cmidtop went to 11 × 11 µm with its top plate on ``mid`` (1,182 Ω at ss_cold with the drawn blanking cell before)
    * - R20
      - a settle time judged against the same run's final current passes a start-up that never lets go and gives zero for a dead start
      - moderate
      - the enable deck judges against an operating point set to the running state with ``en`` high, and prints 1e6 when the band is never reached or the operating point is dead
      - enable deck
-     - passes: the running operating point is 9.00, 6.83 and 12.15 µA at tt, ss_cold and ff_hot, and the settle times above are judged against it
+     - passes: the running operating point is 9.26, 6.99 and 12.56 µA at tt, ss_cold and ff_hot, and the settle times above are judged against it
