@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Blanking bench: body-diode swings of sw in both directions, then release above and below the threshold."""
 
+import math
 import sys
 
 import measure
@@ -237,44 +238,139 @@ def case(corner, listed, code, vth_mv, ron, name, release, overdrive_mv=None, en
     return result
 
 
+# path resistance
+
+# Detector around the blanking cell, every pin through a kit buffer or resistor
+RIG = """
+.subckt path_rig vdd ensrc blanksrc testsrc swreturn gndreturn t4 t3 t2 t1 t0
+xen vdd 0 ensrc en logic_in
+xblank vdd 0 blanksrc blank logic_in
+xt4 vdd 0 t4 trim4 logic_in
+xt3 vdd 0 t3 trim3 logic_in
+xt2 vdd 0 t2 trim2 logic_in
+xt1 vdd 0 t1 trim1 logic_in
+xt0 vdd 0 t0 trim0 logic_in
+xrswitch sw swreturn 0 sky130_fd_pr__res_high_po_5p73 l=1
+xrground swgnd gndreturn 0 sky130_fd_pr__res_high_po_5p73 l=1
+xrtests testsrc xs 0 sky130_fd_pr__res_high_po_0p35 l=180
+xrtestr testsrc xr 0 sky130_fd_pr__res_high_po_0p35 l=180
+xblanking vdd 0 en blank sw swgnd xs xr park hold blanking
+xbias vdd 0 en pbias bias
+xfrontend vdd 0 pbias xs xr trim4 trim3 trim2 trim1 trim0 park d1 dr frontend
+xgain2 vdd 0 pbias d1 dr hold zc gain2
+xflag zc 0 0 vdd vdd zcb sky130_fd_sc_hd__inv_1
+.ends path_rig
+"""
+
+# testsrc at TEST_LEVEL drives about 1 uA through each test resistor (0.35 by 180 um)
+TEST_LEVEL = 0.2
+TEST_CURRENT = 1e-6
+COPIES = ("test", "bare")
+
+# drops and returned currents of both copies, in the order the decks write them
+READINGS = [f"{kind}{copy}" for kind in ("sensedrop", "replicadrop", "sensecurrent", "replicacurrent")
+            for copy in COPIES]
+
+
+def resistance(drop, bare_drop, current, bare_current):
+    """A path's resistance (ohm) from the change in its drop over the change in the current it returns,
+    the copy that carries the test current against the bare copy."""
+    for value in (drop, bare_drop, current, bare_current):
+        if not isinstance(value, (int, float)) or math.isnan(value) or math.isinf(value):
+            raise measure.MeasureError(f"not a finite number: {value!r}")
+    step = current - bare_current
+    if not TEST_CURRENT / 2 <= step <= 2 * TEST_CURRENT:
+        raise measure.MeasureError(f"a test current of {step * 1e6:.3g} uA, not about {TEST_CURRENT * 1e6:.3g} uA")
+    ohm = (drop - bare_drop) / step
+    if ohm <= 0:
+        raise measure.MeasureError(f"a path of {ohm:.4g} ohm")
+    return ohm
+
+
+def path_pair(readings):
+    """Sense and replica path resistance (ohm) from the READINGS of both copies."""
+    missing = [name for name in READINGS if name not in readings]
+    if missing:
+        raise measure.MeasureError("missing: " + ", ".join(missing))
+    return tuple(resistance(readings[f"{side}droptest"], readings[f"{side}dropbare"],
+                            readings[f"{side}currenttest"], readings[f"{side}currentbare"])
+                 for side in ("sense", "replica"))
+
+
+def rig_lines(supply, enable, blank, test):
+    """The sources and both copies of the rig with their meters; each argument is a list of (time, value)
+    points, and the trim sources give code 01101 at the supply's level. The bare copy's test resistors
+    go to ground."""
+    sources = {"vsupply vdd": supply, "ven ensrc": enable, "vblank blanksrc": blank, "vtest testsrc": test}
+    sources.update({f"vt{bit} t{bit}": [(time, value * (0b01101 >> bit & 1)) for time, value in supply]
+                    for bit in range(5)})
+    lines = [RIG] + [f"{name} 0 {simulate.pwl(points)}" for name, points in sources.items()]
+    for copy in COPIES:
+        source = "testsrc" if copy == "test" else "0"
+        lines += [f"x{copy} vdd ensrc blanksrc {source} sw{copy} gnd{copy} t4 t3 t2 t1 t0 path_rig",
+                  f"vsw{copy} sw{copy} 0 dc 0", f"vgnd{copy} gnd{copy} 0 dc 0"]
+    return "\n".join(lines)
+
+
+def reading_vectors():
+    """The vectors behind READINGS, in their order."""
+    vectors = {}
+    for copy in COPIES:
+        vectors[f"sensedrop{copy}"] = f"v(x{copy}.xs)-v(x{copy}.sw)"
+        vectors[f"replicadrop{copy}"] = f"v(x{copy}.xr)-v(x{copy}.swgnd)"
+        vectors[f"sensecurrent{copy}"] = f"i(vsw{copy})"
+        vectors[f"replicacurrent{copy}"] = f"i(vgnd{copy})"
+    return [vectors[name] for name in READINGS]
+
+
+def saved():
+    """The nodes and meters that READINGS need."""
+    return " ".join([f"v(x{copy}.{node})" for copy in COPIES for node in ("xs", "sw", "xr", "swgnd")]
+                    + [f"i(v{meter}{copy})" for copy in COPIES for meter in ("sw", "gnd")])
+
+
 def path_resistance(corner):
-    """Sense and replica path resistance (ohm), sensing, with the input at 0 V and 1 uA drawn through each."""
+    """Sense and replica path resistance (ohm), sensing at code 01101 with sw and swgnd near 0 V."""
+    vdd = corner.vdd
+    readings = dict(zip(READINGS, reading_vectors()))
+
+    # both copies in one operating point, so the frontend's own current drops out of the difference
     text = "\n".join([
-        "* bunzcd blanking path resistance", f".include {corner.header}", f".include {corner.netlist}",
-        f"vsupply vdd 0 dc {corner.vdd}", f"ven en 0 dc {corner.vdd}", "vblank blank 0 dc 0",
-        "vsw sw 0 dc 0", "vswgnd swgnd 0 dc 0",
-        "xblanking vdd 0 en blank sw swgnd xs xr park hold blanking",
-        "isense xs 0 1u", "ireplica xr 0 1u",
-        ".control", "set num_threads=1", f"option temp={corner.temp}", "op",
-        "let path = -v(xs) / 1u", "let replica = -v(xr) / 1u",
-        'echo "path = $&path"', 'echo "replica = $&replica"', ".endc", ".end"]) + "\n"
-    values = measure.figures(simulate.run(corner, "path", text), ["path", "replica"])
-    return values["path"], values["replica"]
+        "* bunzcd blanking path resistance", simulate.preamble(corner),
+        rig_lines([(0.0, vdd)], [(0.0, vdd)], [(0.0, 0.0)], [(0.0, TEST_LEVEL)]),
+        ".control", "set num_threads=1", f"option temp={corner.temp}", f"save {saved()}", "op",
+        *[f"let {name} = {vector}" for name, vector in readings.items()],
+        *[f'echo "{name} = $&{name}"' for name in readings], ".endc", ".end"]) + "\n"
+    return path_pair(measure.figures(simulate.run(corner, "path", text), READINGS))
 
 
 def woken_path(corner):
-    """Sense and replica path resistance (ohm) and mid (V) at the end of the wake-up time, from a transient
+    """Sense and replica path resistance (ohm) and mid (V) PROBE after the first release, from a transient
     in which the supply rises from 0 V with mid at 0 V, en rises once the supply is up and blank falls
-    the wake-up time later; read PROBE after the release, with 1 uA drawn through each path."""
+    the wake-up time later."""
     vdd = corner.vdd
     woken = RAMP + simulate.WAKE_TIME
     moment = woken + PROBE
     stop = moment + 100.3e-9
-    supply = simulate.pwl(supply_ramp(vdd, stop))
-    enable = simulate.pwl([(0.0, 0.0), (RAMP, 0.0), (RAMP + 2e-9, vdd), (stop, vdd)])
-    blank = simulate.pwl([(0.0, 0.0), (RAMP, vdd), (woken, vdd), (woken + 2e-9, 0.0), (stop, 0.0)])
+    supply = supply_ramp(vdd, stop)
+    enable = [(0.0, 0.0), (RAMP, 0.0), (RAMP + 2e-9, vdd), (stop, vdd)]
+    blank = [(0.0, 0.0), (RAMP, vdd), (woken, vdd), (woken + 2e-9, 0.0), (stop, 0.0)]
+
+    # The frontend's own current leaves through the same path and is still settling just after the
+    # release, so there is no operating point to subtract. We take the drop against a second copy of
+    # the rig that sees the same edges without the test current, at the same moment.
+    test = [(0.0, 0.0), (RAMP, 0.0), (RAMP + 2e-9, TEST_LEVEL), (stop, TEST_LEVEL)]
     text = "\n".join([
-        "* bunzcd blanking path resistance after power-up and wake-up", f".include {corner.header}",
-        f".include {corner.netlist}", f"vsupply vdd 0 {supply}", f"ven en 0 {enable}", f"vblank blank 0 {blank}",
-        "vsw sw 0 dc 0", "vswgnd swgnd 0 dc 0",
-        "xblanking vdd 0 en blank sw swgnd xs xr park hold blanking",
-        "isense xs 0 1u", "ireplica xr 0 1u", ".ic v(xblanking.mid)=0", ".option method=gear",
-        ".control", "set num_threads=1", f"option temp={corner.temp}",
-        f"tran 1n {stop:.6g} 0 10n", "wrdata woken.txt v(xs) v(xr) v(xblanking.mid)", ".endc", ".end"]) + "\n"
+        "* bunzcd blanking path resistance after power-up and wake-up", simulate.preamble(corner),
+        rig_lines(supply, enable, blank, test),
+        ".ic v(xtest.xblanking.mid)=0 v(xbare.xblanking.mid)=0", ".option method=gear",
+        ".control", "set num_threads=1", f"option temp={corner.temp}", f"save {saved()} v(xtest.xblanking.mid)",
+        f"tran 1n {stop:.6g} 0 10n",
+        "wrdata woken.txt " + " ".join(reading_vectors()) + " v(xtest.xblanking.mid)", ".endc", ".end"]) + "\n"
     simulate.run(corner, "woken", text)
-    times, (sense, replica, mid) = measure.table(corner.folder / "woken.txt", 3)
-    return (-measure.value_at(times, sense, moment) / 1e-6, -measure.value_at(times, replica, moment) / 1e-6,
-            measure.value_at(times, mid, moment))
+    times, columns = measure.table(corner.folder / "woken.txt", len(READINGS) + 1)
+    readings = {name: measure.value_at(times, column, moment) for name, column in zip(READINGS, columns)}
+    return (*path_pair(readings), measure.value_at(times, columns[-1], moment))
 
 
 def main():

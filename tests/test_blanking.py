@@ -109,3 +109,73 @@ def test_supply_ramp_rises_from_zero_and_holds():
 def test_supply_ramp_ending_inside_the_ramp_fails():
     with pytest.raises(measure.MeasureError):
         blanking.supply_ramp(1.8, blanking.RAMP / 2)
+
+
+# path resistance from the test copy against the bare copy
+
+def test_resistance_known_answer():
+    # 0.6 mV more drop for 1 uA more current
+    assert blanking.resistance(2.0e-3, 1.4e-3, 3.0e-6, 2.0e-6) == pytest.approx(600.0)
+
+
+def test_resistance_counts_only_the_test_current():
+    # the same path with twice the frontend's current in both copies
+    assert blanking.resistance(2.6e-3, 2.0e-3, 5.0e-6, 4.0e-6) == pytest.approx(600.0)
+
+
+def test_resistance_with_the_copies_swapped_fails():
+    with pytest.raises(measure.MeasureError):
+        blanking.resistance(1.4e-3, 2.0e-3, 2.0e-6, 3.0e-6)
+
+
+def test_resistance_with_the_drop_reversed_fails():
+    with pytest.raises(measure.MeasureError):
+        blanking.resistance(1.4e-3, 2.0e-3, 3.0e-6, 2.0e-6)
+
+
+def test_resistance_without_a_test_current_fails():
+    with pytest.raises(measure.MeasureError):
+        blanking.resistance(2.0e-3, 1.4e-3, 2.0e-6, 2.0e-6)
+
+
+@pytest.mark.parametrize("garbled", [float("nan"), float("inf"), None, "0.002"])
+def test_resistance_of_a_garbled_reading_fails(garbled):
+    with pytest.raises(measure.MeasureError):
+        blanking.resistance(garbled, 1.4e-3, 3.0e-6, 2.0e-6)
+
+
+def readings(sense_ohm, replica_ohm):
+    values = {"sensedropbare": 1.3e-3, "replicadropbare": 1.2e-3, "sensecurrentbare": 2.0e-6,
+              "replicacurrentbare": 2.1e-6, "sensecurrenttest": 3.1e-6, "replicacurrenttest": 3.0e-6}
+    values["sensedroptest"] = 1.3e-3 + sense_ohm * 1.1e-6
+    values["replicadroptest"] = 1.2e-3 + replica_ohm * 0.9e-6
+    return values
+
+
+def test_path_pair_keeps_sense_and_replica_apart():
+    for sense, replica in ((630.0, 750.0), (750.0, 630.0)):
+        assert blanking.path_pair(readings(sense, replica)) == pytest.approx((sense, replica))
+
+
+def test_path_pair_with_a_reading_missing_fails():
+    values = readings(630.0, 630.0)
+    del values["replicacurrentbare"]
+    with pytest.raises(measure.MeasureError):
+        blanking.path_pair(values)
+
+
+def test_readings_name_their_copy_and_side():
+    vectors = dict(zip(blanking.READINGS, blanking.reading_vectors()))
+    assert vectors["sensedroptest"] == "v(xtest.xs)-v(xtest.sw)"
+    assert vectors["replicadropbare"] == "v(xbare.xr)-v(xbare.swgnd)"
+    assert vectors["sensecurrentbare"] == "i(vswbare)"
+    assert vectors["replicacurrenttest"] == "i(vgndtest)"
+    assert len(vectors) == 8
+
+
+def test_rig_sets_code_01101_and_leaves_the_bare_copy_without_a_test_current():
+    text = blanking.rig_lines([(0.0, 1.8), (1.0, 1.8)], [(0.0, 1.8)], [(0.0, 0.0)], [(0.0, 0.2)])
+    words = {line.split()[0]: line.split() for line in text.splitlines() if line.strip()}
+    assert [words[f"vt{bit}"][4] for bit in range(5)] == ["1.8", "0", "1.8", "1.8", "0"]
+    assert words["xtest"][4] == "testsrc"
+    assert words["xbare"][4] == "0"

@@ -48,6 +48,8 @@ Each failure met in simulation while the first cut was built, with its cause and
 
 **Threshold sweeps too slow for CI.** Two DC sweeps of 441 points for each of 32 codes took about 8 minutes a run. The threshold is now found by bisection on the converter output with 13 operating points, and mismatch samples measure only the codes that their rows need.
 
+**Woken path read low with ideal test sinks.** The blanking bench's path decks drew 1 µA from `xs` and `xr` with ideal current sources and held `sw` and `swgnd` with ideal sources, with no frontend as load. The sinks pulled `xs` and `xr` to about −0.5 V while the cell was still unpowered, and their recovery during the supply ramp lifted `mid` about 6.6 mV at tt, which flattered `path_woken_ohm` (628, 751 and 592 Ω at tt, ss_cold and ff_hot). The decks now hold two copies of the detector, with `en`, `blank` and the trim code through kit buffers, `sw` and `swgnd` returned through kit resistors and the test current through kit resistors in one copy only. The resistance is the difference between the copies at the same moment, because the frontend's own current through the path is still settling just after the release. They read 634, 776 and 595 Ω (`signoff sim` of the blanking bench on the four extracted leaves).
+
 ## Budget misses that fail no row
 
 These miss a figure of the plan's budgets but no row of the specification, so they are kept here rather than in the pending list.
