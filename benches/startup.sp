@@ -1,28 +1,24 @@
 * bunzcd bias start-up after enable and after a supply ramp
 
-* test rig
+* Test rig: the bias inside the whole detector, so that pbias carries every
+* consumer gate of the frontend and stage 2 (about 12 pF), parked with blank
+* high, code 01101, the sense inputs returned to ground through kit resistors
 .subckt rig supply enable_in half meter
 rsupply supply vdd 1
 xbuffer enable_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
+xblankbuffer supply 0 0 vdd vdd blank sky130_fd_sc_hd__buf_2
+xt4 0 0 0 vdd vdd trim4 sky130_fd_sc_hd__buf_2
+xt3 supply 0 0 vdd vdd trim3 sky130_fd_sc_hd__buf_2
+xt2 supply 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_2
+xt1 0 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_2
+xt0 supply 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_2
+xrswitch sw 0 0 sky130_fd_pr__res_high_po_5p73 l=1
+xrground swgnd 0 0 sky130_fd_pr__res_high_po_5p73 l=1
 xbias vdd 0 en pbias bias
-
-* consumer gates on pbias
-xload01 half pbias vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload02 half pbias vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload03 half pbias vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload04 half pbias vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload05 half pbias vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload06 half pbias vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload07 half pbias vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload08 half pbias vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload09 half pbias vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload10 half pbias vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload11 half pbias vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload12 half pbias vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload13 half pbias vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload14 half pbias vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload15 half pbias vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload16 half pbias vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xblanking vdd 0 en blank sw swgnd xs xr park hold blanking
+xfrontend vdd 0 pbias xs xr trim4 trim3 trim2 trim1 trim0 park d1 dr frontend
+xgain2 vdd 0 pbias d1 dr hold zc gain2
+xflag zc 0 0 vdd vdd zcb sky130_fd_sc_hd__inv_1
 
 * reference copy
 xmirror meter pbias vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
