@@ -18,9 +18,23 @@ FAR = 0.25
 
 # Stage 1's .ac is taken 1 mV of voutput (about 0.44 mV of drop) below the balance point, where gain2's
 # sense inverter and the flag rest at their rails. At the balance point they are linear, and their crowbar
-# current through the supply and ground resistors and outb's swing on pbias feed back into d1 and dr.
+# current through the supply and ground resistors and the swings of outb and zc on pbias and hold feed back
+# into d1, dr and out as a slow pole-zero pair between 100 kHz and 1 MHz, which would set stage 2's lag.
 QUIET = 1e-3
 PEAKING = 1.02
+
+# 1 mV of voutput takes out near the foot of stage 2's swing at ff_hot, so stage 2's .ac steps down from
+# the balance point by QUIET_STEP, growing by half each time, only until outb has risen to REST of the
+# supply. Stage 2's gain is taken at the balance point, the centre of its swing, at 1 kHz, below the pair.
+QUIET_STEP = 50e-6
+QUIET_STEPS = 12
+REST = 0.9
+LINEAR = 0.8
+
+# The sense inverter's rate comes from a step of trim bit 0 with the drop held midway between the two
+# codes' thresholds, so that stage 1 carries d1 through the balance point much as the ramp does.
+STEP_TIME = 0.5e-6
+STEP_STOP = 2.5e-6
 
 # Output edge after a release one wake-up time into the run, then the enabled current. A second detector
 # wakes with blank held high beside a third that runs from its operating point, and a last run holds en
@@ -38,7 +52,7 @@ DISABLED = (5.001e-3, 6.001e-3)
 GEAR = "\n.option method=gear\n"
 
 PARAMETERS = ["n_slope", "unit_share", "offset", "park", "a1", "tau1", "lo1", "hi1", "a2", "tau2", "lo2", "hi2",
-              "tau_out", "idd", "idd_off", "tau_wake", "wake_charge"]
+              "sense_rate", "tau_out", "idd", "idd_off", "tau_wake", "wake_charge"]
 
 
 def compile_model(folder):
@@ -50,18 +64,24 @@ def compile_model(folder):
     return target
 
 
-def stage_deck(corner):
-    """Trim, thresholds at codes 0, 13 and 31, then .ac and the swings about the trimmed code's balance point."""
+def step_codes(code):
+    """The two codes that differ in bit 0 only, the lower first, around the trimmed code."""
+    return code & ~1, code | 1
+
+
+def stage_deck(corner, code):
+    """Trim, thresholds at codes 0, 13 and 31, then .ac and the swings about the trimmed code's balance point,
+    and last the balance points of the two codes of the bit-0 step."""
     vdd = corner.vdd
     lines = ["* bunzcd model parameters: step law, stage gains and poles, swings", simulate.preamble(corner),
              simulate.detector(), simulate.switch_on_dc(), ".control", "set num_threads=1",
              *simulate.trimmed_lines(corner)]
-    for code in (0, 31, NOMINAL):
-        lines += simulate.threshold_lines(code, vdd, f"vth{code}")
+    for number in (0, 31, NOMINAL):
+        lines += simulate.threshold_lines(number, vdd, f"vth{number}")
     lines += simulate.trimmed_code_lines(vdd)
     lines += simulate.threshold_lines(None, vdd, "vthbalance")
 
-    # stage 2 at the balance point that the bisection left on voutput
+    # stage 2's gain at the balance point that the bisection left on voutput
     lines += [
         "let trip = v(xdut.xgain2.out)", 'echo "trip = $&trip"',
         "set balance = $midv",
@@ -85,6 +105,26 @@ def stage_deck(corner):
         "alter voutput acmag = 0",
     ]
 
+    # stage 2 below the balance point only as far as the sense inverter needs to rest
+    lines += [
+        f"set step2 = {QUIET_STEP}",
+        f"let quiet = $balance - {QUIET_STEP}", 'set quietv = "$&quiet"', "alter voutput dc = $quietv", "op",
+        f"repeat {QUIET_STEPS}",
+        f"if v(xdut.xgain2.outb) < {REST * vdd}",
+        "let next = $step2 * 1.5", 'set step2 = "$&next"',
+        "let quiet = $balance - $step2", 'set quietv = "$&quiet"', "alter voutput dc = $quietv", "op",
+        "end", "end",
+        'echo "quietstep = $step2"',
+        "let quietflag2 = v(zc)", 'echo "quietflag2 = $&quietflag2"',
+        "let quietsense = v(xdut.xgain2.outb)", 'echo "quietsense = $&quietsense"',
+        "alter voutput acmag = 1",
+        "ac dec 20 1k 10g",
+        "let stage2 = mag(v(xdut.xgain2.out) / (v(xdut.d1) - v(xdut.dr)))",
+        "let phase2 = cph(v(xdut.xgain2.out) / (v(xdut.d1) - v(xdut.dr)))",
+        "wrdata stage2.txt stage2 phase2",
+        "alter voutput acmag = 0",
+    ]
+
     # swings far from the threshold on either side
     for side, sign in (("low", -1), ("high", 1)):
         lines += [
@@ -93,35 +133,85 @@ def stage_deck(corner):
             f"let stage1{side} = v(xdut.d1) - v(xdut.dr)", f'echo "stage1{side} = $&stage1{side}"',
             f"let stage2{side} = v(xdut.xgain2.out)", f'echo "stage2{side} = $&stage2{side}"',
         ]
+
+    # voutput at the balance points of the bit-0 step
+    for side, number in zip(("steplow", "stephigh"), step_codes(code)):
+        lines += simulate.threshold_lines(number, vdd, f"vth{side}")
+        lines += [f'echo "{side} = $midv"']
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
-def stage_parameters(corner):
-    names = ["vth0", "vth31", f"vth{NOMINAL}", "vthbalance", "trip", "quietflag", "senselow", "sensehigh",
-             "stage1low", "stage1high", "stage2low", "stage2high"]
-    values = measure.figures(simulate.run(corner, "stages", stage_deck(corner)), names)
+def stage_parameters(corner, code):
+    names = ["tcode", "vth0", "vth31", f"vth{NOMINAL}", "vthbalance", "trip", "quietflag", "quietstep", "quietflag2",
+             "quietsense", "senselow", "sensehigh", "stage1low", "stage1high", "stage2low", "stage2high", "steplow", "stephigh"]
+    values = measure.figures(simulate.run(corner, "stages", stage_deck(corner, code)), names)
+    if values["tcode"] != code:
+        raise measure.MeasureError(f"the stage deck trimmed to code {values['tcode']:g}, not {code}")
     offset, slope, share = measure.step_law(values["vth0"] * 1e-3, values[f"vth{NOMINAL}"] * 1e-3,
                                             values["vth31"] * 1e-3, corner.temp)
     park = measure.step_law_threshold(0, 0.0, slope, share, corner.temp, NOMINAL + PARK_UNITS) - \
         measure.step_law_threshold(0, 0.0, slope, share, corner.temp, NOMINAL)
     if not values["senselow"] < values["vthbalance"] < values["sensehigh"]:
         raise measure.MeasureError("the far points do not lie either side of the threshold")
-    if values["quietflag"] > 0.1 * corner.vdd:
-        raise measure.MeasureError(f"zc is {values['quietflag']:.3f} V below the balance point, not at rest")
+    for name in ("quietflag", "quietflag2"):
+        if values[name] > (1 - REST) * corner.vdd:
+            raise measure.MeasureError(f"zc is {values[name]:.3f} V below the balance point, not at rest")
+    if values["quietsense"] < REST * corner.vdd:
+        raise measure.MeasureError(f"outb is {values['quietsense']:.3f} V {values['quietstep'] * 1e3:.3g} mV of voutput "
+                                   "below the balance point, not at rest")
 
     # Each pole is the stage's group delay at low frequency, the lag of a linear stage behind a ramp,
     # because stage 1 carries more than one pole and its 3 dB corner understates that lag. A response
-    # that peaks has a feedback path in it and would give too short a lag, so it stops the bench.
+    # that peaks has a feedback path in it and would give too short a lag, so it stops the bench, as does
+    # a stage 2 that has left its linear range at its quiet point.
     frequencies1, (stage1, phase1) = measure.table(corner.folder / "stage1.txt", 2)
-    frequencies2, (stage2, phase2) = measure.table(corner.folder / "stages.txt", 2)
-    for name, magnitudes in (("stage 1", stage1), ("stage 2", stage2)):
+    frequencies2, (stage2, phase2) = measure.table(corner.folder / "stage2.txt", 2)
+    _, (balance2, _) = measure.table(corner.folder / "stages.txt", 2)
+    for name, magnitudes in (("stage 1", stage1), ("stage 2", stage2), ("stage 2 at balance", balance2)):
         if measure.peaking(magnitudes) > PEAKING:
             raise measure.MeasureError(f"{name} peaks {measure.peaking(magnitudes):.3f} times its gain at low frequency")
+    if stage2[0] < LINEAR * balance2[0]:
+        raise measure.MeasureError(f"stage 2's gain is {stage2[0]:.3g} at its quiet point against {balance2[0]:.3g} "
+                                   "at balance")
     return {
         "n_slope": slope, "unit_share": share, "offset": offset, "park": park,
         "a1": stage1[0], "tau1": measure.low_frequency_delay(frequencies1, phase1), "lo1": values["stage1low"], "hi1": values["stage1high"],
-        "a2": stage2[0], "tau2": measure.low_frequency_delay(frequencies2, phase2), "lo2": values["stage2low"] - values["trip"], "hi2": values["stage2high"] - values["trip"],
-    }
+        "a2": balance2[0], "tau2": measure.low_frequency_delay(frequencies2, phase2), "lo2": values["stage2low"] - values["trip"], "hi2": values["stage2high"] - values["trip"],
+    }, values
+
+
+def sense_step(corner, code, stages):
+    """The sense inverter's rate from a step of trim bit 0, with the drop midway between the thresholds of
+    the two codes and blank low."""
+    vdd = corner.vdd
+    low, _ = step_codes(code)
+    if not stages["stephigh"] < stages["steplow"]:
+        raise measure.MeasureError(f"the bit-0 step does not lower the threshold ({stages['steplow']:.6g} V of voutput "
+                                   f"at code {low}, {stages['stephigh']:.6g} V at code {low + 1})")
+    middle = (stages["steplow"] + stages["stephigh"]) / 2
+    body = simulate.detector(low, waves={"vt0": simulate.pwl(simulate.pulse_points(vdd, [STEP_TIME]))})
+    body += simulate.switch_on_dc(output=f"dc {middle:.9g}")
+    saved = ["v(xdut.xgain2.out)", "v(xdut.xgain2.outb)", "v(zc)"]
+    times, (out, outb, flag) = simulate.transient(corner, "sense", body, STEP_STOP, saved, step=0.5e-9)
+    if measure.value_at(times, flag, STEP_TIME) > (1 - REST) * vdd:
+        raise measure.MeasureError("zc is not low before the step")
+    return sense_rate(times, out, outb, stages["trip"], vdd, STEP_TIME)
+
+
+def sense_rate(times, out, outb, trip, vdd, after):
+    """The model's sense_rate (1/(V s)) from out and outb after a moment at which outb rests at the supply.
+
+    The model's sense node reaches half its swing once it has integrated ln 2 over sense_rate of stage 2's
+    overdrive, so the rate is ln 2 over the volt-seconds that out spends above its trip point from its
+    crossing until outb has fallen to half the supply."""
+    if measure.value_at(times, outb, after) < REST * vdd:
+        raise measure.MeasureError(f"outb is {measure.value_at(times, outb, after):.3f} V, not at rest, at {after:.3g} s")
+    crossed = measure.crossing(times, out, trip, "rise", after)
+    half = measure.crossing(times, outb, vdd / 2, "fall", crossed)
+    overdrive = (measure.average(times, out, crossed, half) - trip) * (half - crossed)
+    if overdrive <= 0:
+        raise measure.MeasureError(f"out spends {overdrive:.3g} V s above its trip point before outb falls")
+    return math.log(2) / overdrive
 
 
 def supply_current(corner, code):
@@ -226,7 +316,8 @@ def main():
 
     # parameters from the transistors
     code, vth_mv, ron, _ = simulate.threshold_at(corner)
-    parameters = stage_parameters(corner)
+    parameters, stages = stage_parameters(corner, code)
+    parameters["sense_rate"] = sense_step(corner, code, stages)
     supply = supply_current(corner, code)
     parameters.update(tau_out=supply["tau_out"], idd=supply["idd"], idd_off=disabled_current(corner, code),
                       tau_wake=supply["tau_wake"], wake_charge=supply["wake_charge"])

@@ -5,7 +5,7 @@
 module bunzcd(vdd, vss, sw, swgnd, en, blank, trim4, trim3, trim2, trim1, trim0, zc);
     inout vdd, vss, sw, swgnd, en, blank, trim4, trim3, trim2, trim1, trim0, zc;
     electrical vdd, vss, sw, swgnd, en, blank, trim4, trim3, trim2, trim1, trim0, zc;
-    electrical stage1, stage2, flag, ready;
+    electrical stage1, stage2, sense, flag, ready;
 
     parameter real n_slope = 1.35 from (0:inf);
     parameter real unit_share = 0.03 from (0:inf);
@@ -19,6 +19,7 @@ module bunzcd(vdd, vss, sw, swgnd, en, blank, trim4, trim3, trim2, trim1, trim0,
     parameter real tau2 = 5e-9 from (0:inf);
     parameter real lo2 = -0.9 from (-inf:0);
     parameter real hi2 = 0.9 from (0:inf);
+    parameter real sense_rate = 7e8 from (0:inf);
     parameter real tau_out = 1e-9 from (0:inf);
     parameter real idd = 8.2e-6 from [0:inf);
     parameter real idd_off = 0.12e-6 from [0:inf);
@@ -26,9 +27,10 @@ module bunzcd(vdd, vss, sw, swgnd, en, blank, trim4, trim3, trim2, trim1, trim0,
     parameter real wake_charge = 0.0;
     parameter real logic_width = 5e-3 from (0:inf);
     parameter real out_width = 20e-3 from (0:inf);
+    parameter real sense_width = 1e-3 from (0:inf);
     parameter real r_out = 1e3 from (0:inf);
 
-    real supply, ut, code, vth, b_en, b_blank, vsense, x1, x2, target1, target2, awake, level;
+    real supply, ut, code, vth, b_en, b_blank, vsense, x1, x2, target1, target2, over, under, awake, level;
 
     analog function real level_of;
         input v, half, width;
@@ -70,6 +72,14 @@ module bunzcd(vdd, vss, sw, swgnd, en, blank, trim4, trim3, trim2, trim1, trim0,
         I(stage2) <+ V(stage2) - target2;
         I(stage2) <+ ddt(tau2 * V(stage2));
 
+        // Sense inverter: its output, 0 at rest and 1 when pulled down, integrates stage 2's overdrive
+        // above the trip point and stops at either rail. Its pull-down is not limited as a stage's swing
+        // is, so its delay behind a ramp grows about as the inverse square root of the slope.
+        over = 0.5 * (V(stage2) + sqrt(V(stage2) * V(stage2) + sense_width * sense_width));
+        under = over - V(stage2);
+        I(sense) <+ ddt(V(sense) / sense_rate);
+        I(sense) <+ under * V(sense) - over * (1 - V(sense));
+
         // Wake-up: ready follows en through one pole, and zc is held low until ready reaches 0.9, where
         // the supply current of the transistors enters its 10 % band. With en high at DC ready is 1.
         I(ready) <+ V(ready) - b_en;
@@ -77,7 +87,7 @@ module bunzcd(vdd, vss, sw, swgnd, en, blank, trim4, trim3, trim2, trim1, trim0,
         awake = level_of(V(ready), 0.9, 0.01);
 
         // output edge, hold and enable
-        level = supply * level_of(V(stage2), 0, out_width) * (1 - b_blank) * b_en * awake;
+        level = supply * level_of(V(sense), 0.5, out_width) * (1 - b_blank) * b_en * awake;
         I(flag) <+ V(flag) - level;
         I(flag) <+ ddt(tau_out * V(flag));
         I(zc, vss) <+ (V(zc, vss) - V(flag)) / r_out;

@@ -49,7 +49,7 @@ CELL_IDLE_FROM = 50e-6
 TIMER_POINT_LOSS_NJ = 0.1
 
 PARAMETERS = ("n_slope", "unit_share", "offset", "park", "a1", "tau1", "lo1", "hi1", "a2", "tau2", "lo2", "hi2",
-              "tau_out", "idd", "idd_off", "tau_wake", "wake_charge")
+              "sense_rate", "tau_out", "idd", "idd_off", "tau_wake", "wake_charge")
 BENCH_FIGURES = ("temp_c", "vdd_v", "trim_code", "ron_ohm", "delay_model_ns", "delay_transistor_ns",
                  "wake_settle_us", "wake_time_charge_pc")
 COLUMNS = ("forward", "forward_time", "reverse", "undelivered", "stored", "supplied", "enabled", "sensing",

@@ -9,7 +9,7 @@ import measure  # noqa: E402
 import simulate  # noqa: E402
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
-CARD = dict(zip(converter.PARAMETERS, (1.35, 0.03, 0.0, 7.1e-3, 23, 20e-9, -0.3, 0.3, 50, 5e-9, -0.9, 0.9, 1e-9,
+CARD = dict(zip(converter.PARAMETERS, (1.35, 0.03, 0.0, 7.1e-3, 23, 20e-9, -0.3, 0.3, 50, 5e-9, -0.9, 0.9, 6e8, 1e-9,
                                         8.2e-6, 0.12e-6, 1.7e-6, 7.5e-12)))
 
 

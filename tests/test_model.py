@@ -62,3 +62,67 @@ def test_a_detector_that_never_wakes_fails():
         model.wake_up(times, waking, running, [0.0] * len(times), VDD)
     with pytest.raises(measure.MeasureError):
         model.wake_up(times, waking[:-1], running, enable, VDD)
+
+
+# sense inverter
+
+TRIP = 0.46
+SLEW = 10e6
+STEP = 100e-9
+
+
+def sense_record(rate, slew=SLEW, points=4001, stop=300e-9):
+    """out rising through its trip point at slew (V/s) from STEP on, and outb falling as the model's sense node
+    rises at rate (1/(V s)) from rest."""
+    times = [stop * index / (points - 1) for index in range(points)]
+    out = [TRIP + slew * (t - STEP) for t in times]
+    outb = [VDD * math.exp(-rate * slew * max(t - STEP, 0.0) ** 2 / 2) for t in times]
+    return times, out, outb
+
+
+def test_sense_rate_of_the_model_law():
+    assert model.sense_rate(*sense_record(6e8), TRIP, VDD, 50e-9) == pytest.approx(6e8, rel=0.01)
+    assert model.sense_rate(*sense_record(3e8), TRIP, VDD, 50e-9) == pytest.approx(3e8, rel=0.01)
+
+
+def test_sense_rate_holds_for_another_slew():
+    assert model.sense_rate(*sense_record(6e8, slew=2e6), TRIP, VDD, 50e-9) == pytest.approx(6e8, rel=0.01)
+
+
+def test_sense_rate_counts_only_the_overdrive_above_the_trip_point():
+    times, out, outb = sense_record(6e8)
+    shifted = [value + 0.1 for value in out]
+    assert model.sense_rate(times, shifted, outb, TRIP + 0.1, VDD, 50e-9) == pytest.approx(6e8, rel=0.01)
+    assert model.sense_rate(times, out, outb, TRIP - 0.1, VDD, 50e-9) < 0.5 * 6e8
+
+
+def test_sense_rate_refuses_swapped_edges_and_an_inverter_not_at_rest():
+    times, out, outb = sense_record(6e8)
+    with pytest.raises(measure.MeasureError):
+        model.sense_rate(times, out, [VDD - value for value in outb], TRIP, VDD, 50e-9)
+    with pytest.raises(measure.MeasureError):
+        model.sense_rate(times, [2 * TRIP - value for value in out], outb, TRIP, VDD, 50e-9)
+    with pytest.raises(measure.MeasureError):
+        model.sense_rate(times, out, [min(value, 0.5 * VDD) for value in outb], TRIP, VDD, 50e-9)
+
+
+def test_sense_rate_refuses_an_outb_that_falls_before_out_trips():
+    times, out, outb = sense_record(6e8)
+    late = [TRIP + SLEW * (t - 2 * STEP) for t in times]
+    with pytest.raises(measure.MeasureError):
+        model.sense_rate(times, late, outb, TRIP, VDD, 50e-9)
+
+
+def test_sense_rate_refuses_garbled_records():
+    times, out, outb = sense_record(6e8)
+    with pytest.raises(measure.MeasureError):
+        model.sense_rate(times, out[:-1], outb, TRIP, VDD, 50e-9)
+    with pytest.raises(measure.MeasureError):
+        model.sense_rate(times, out[:2000] + [float("nan")] + out[2001:], outb, TRIP, VDD, 50e-9)
+
+
+def test_step_codes_differ_in_bit_0_only():
+    assert model.step_codes(12) == (12, 13)
+    assert model.step_codes(13) == (12, 13)
+    assert model.step_codes(0) == (0, 1)
+    assert model.step_codes(31) == (30, 31)

@@ -145,6 +145,11 @@ These miss a figure of the plan's budgets but no row of the specification, so th
 
 **Stage 1 peaking at 85 C.** Across temperature with the poles from the balance point, the model flagged in 64.9, 57.7 and 29.9 ns against 60.4, 59.8 and 61.7 ns for the transistors at -40, 27 and 85 C (7.4, 3.6 and 51.6 %). At 85 C stage 1 rose from 21.85 at 1 kHz to 25.9 at 3.16 MHz, and its group delay fell to 8.35 ns. The cause is the balance point itself. The bisection leaves zc wherever its last step lands, and at 85 C that was 0.97 V, so gain2's sense inverter, the NOR and the flag load's inverter were all linear, with about 9e4 V/V from the drop to zc. Their crowbar current through the bench's 1 ohm supply and ground resistors moved vdd and vss by 9 V/V of drop (0.9 V/V at 27 C, where zc was 0.16 V), and outb's swing reaches pbias through the load device. Both come back into d1 and dr, so the loop through the output stage was measured as part of stage 1. On the ramp the output stage is linear for only a few nanoseconds of the delay. The response was flat again once voutput was 1 mV (about 0.44 mV of drop) below the balance point, where outb and zc sit at their rails and stage 1 keeps its gain. Stage 1's gain and pole are now taken there, stage 2's stay at the balance point, and the bench stops if either response peaks by more than 2 %. The model now flags in 57.8, 55.1 and 53.8 ns (4.3, 7.9 and 12.8 %). It is fast at every temperature and more so when hot, because the sense inverter's own delay is not in the model.
 
+
+**Stage 2 taken at the balance point.** With the four leaves drawn the model bench read stage 2's lag as 44.4 ns at the balance point, against 15.5 ns that stage 2 takes on the ramp at tt, and the model passed at 10.4 % only because that error stood in for the missing sense inverter. At the balance point the sense inverter and the NOR are linear and add a slow pole-zero pair that set the lag, and the figure also moved with the simulator's settings (27.7 or 18.1 ns at ff_hot). Taking stage 2 1 mV of `voutput` below balance failed at ff_hot, where the trip level is only 0.34 V and the gain there fell to 7.35 against 26.6. Requiring `outb` at 0.95 of the supply also failed there, because `outb` only creeps to its rail at 85 °C. The bench now steps down from balance, 50 µV at first and half as much again each time, until `outb` has risen to 0.9 of the supply, and stops if stage 2's gain there is under 0.8 of its gain at balance.
+
+**Sense inverter missing from the model.** Once stage 2 was measured off balance the model was about 20 % short, because the sense inverter takes 13.9 ns at tt on the ramp (45.0 ns at 2 mV/µs, 7.2 ns at 60 mV/µs), roughly as the inverse square root of the slope. No small-signal run gives that delay, because `out` overshoots its trip level by 50 to 180 mV on the ramp. The model now has a `sense` node that integrates stage 2's overdrive above its trip point at `sense_rate` and stops at either rail, and `zc` follows it. The bench takes `sense_rate` from a step of trim bit 0 with the drop held midway between the two codes' thresholds, never from the ramp. The model then agrees within 0.54 % at tt and within 1.6 % at ss_cold, ff_hot and tt at −40 and 85 °C (`signoff sim` of the model bench on the four extracted leaves). Because the sense inverter is not exactly an integrator, the agreement at tt is within about 6 % from 2 to 60 mV/µs.
+
 ## Converter record
 
 **Ringing counted as undelivered charge.** Counting all forward inductor current after S2 and S4 opened gave 20 pC per cycle with the detector, which never cuts early. The positive lobes of the ringing after the turn-off were being counted. The record now counts forward current only in the first 300 ns after the turn-off command.
