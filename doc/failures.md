@@ -139,6 +139,11 @@ These miss a figure of the plan's budgets but no row of the specification, so th
 
 **The release counted as settling.** The release's own switching draws about 0.49 pC in 35 ns, far outside a 10 % band, so a settle time measured through the release is never under 2 µs. The enable deck takes the settle time with `blank` held high and checks the false flag in a second run with the release at 2 µs.
 
+
+**Wake-up charge, first attempt: a weaker start-up.** At tt the detector draws 46.2 pC from `en` until its supply current settles in 0.94 µs, of which its running current accounts for about 9 pC. The start-up lifts `ngate` to 0.61 V within 50 ns and stays on about 0.35 µs, because `pgate` is first kicked about 0.2 V above vdd, and when `pgate` passes its running level MP2 adds to MS2 before `kick` rises, so `ngate` reaches 0.70 V. Every copy on `ngate` then carries 10 to 50 µA, the pbias drive's down half pulls `pbias` to a few millivolts, and the supply peaks at 362 µA. That window holds about 35 pC. With MS1 at W = 0.42 µm, L = 2 µm and MD2 at L = 2 µm the wake charge fell to 20.0, 9.0 and 28.0 pC at tt, ss_cold and ff_hot, but on the ss_cold supply ramp the core started only at about 1.6 V against 1.4 V, and the reference settled 4.3 µs after the ramp ended. MS2's drive is vdd − `ngate` − |Vtp|, because `kick` sits at `ngate` while the start-up injects, so the start-up is about 10 µA at tt and only 0.3 µA at ss_cold, and no size between the two sets met the charge and the start-up together. Gating MS2 or MK3 from a buffered `kick` left the reference dead on the ss_cold ramp, and MD2 at L = 2 µm with a hold deadlocked it there too. The start-up was kept as it is. These figures come from `signoff sim` of the enable and startup decks on an edited copy of the extracted bias, and from scratch decks.
+
+**Wake-up charge, second attempt: holding the down half.** With `kick` buffered by two small inverters into `ready`, MPWY gated by `ready` instead of `en` and MNK at W = 4 µm, the drive's down half waits for the core, and the wake charge fell to 15.3, 7.4 and 22.3 pC with settling in 1.04, 1.79 and 0.82 µs. The reference then started about 1 µs later on the ss_cold ramp and case a of the startup deck took 2.16 µs at ss_cold against 1.58 µs. The settling at ss_cold was on a knife edge in MNK's width: W = 3 µm gave 2.13 µs, over the 2 µs wake-up, and W = 5 to 8 µm let `pbias` undershoot, which the up half took about 1 µs to correct (1.91 to 2.67 µs). Both halves of the drive sit at the edge of their band at the running point (MNY 0.489 µA against MPY 0.488 µA at tt), and their inner nodes `wy`, `wk` and `wu` recover slowly after a large swing. A gate tied to vdd on `kick` itself lifted the floating `kick` on the ss_cold ramp and delayed the reference to 1.52 V. The variant was not drawn. The drive needs a fast release of its inner nodes before such a hold has margin, so `converter_tt27_loss` stays in `signoff/pending` (scratch decks on an edited copy of the extracted bias, not drawn or signed off).
+
 ## Model
 
 **Model too fast on the ramp.** With each pole taken from its stage's 3 dB corner in `.ac`, the model flagged in 50.7 ns against 59.8 ns for the transistors at tt, 15.3 % apart. Stage 1 carries more than one pole (the input path and the feedthrough from `sw` to `d1`), so its corner gives 29 ns while its group delay at low frequency, the lag of a linear stage behind a ramp, is 33 ns. Each pole is now that group delay, which gives 57.7 ns and 3.6 %. The waveforms still differ inside the chain: the model's stage 2 lags by about 8 ns more than gain2 does, and its output edge follows about 11 ns sooner than the flag leaves gain2's sense inverter, so the two errors largely cancel at tt.
