@@ -367,7 +367,7 @@ The timer ends each delivery a fixed time after the turn-on command, through the
 
 ## Points
 
-{points_run} Each process runs at the supply and passives of its locked corner ({supplies}), and the detector is supplied at that voltage in the record. The model's parameters and the switch's on-resistance at each point come from the model bench's block simulations of the schematic bias, blanking and gain2 and the extracted frontend at that process, supply and temperature. {bench_source}
+{points_run} Each process runs at the supply and passives of its locked corner ({supplies}), and the detector is supplied at that voltage in the record. The model's parameters and the switch's on-resistance at each point come from the model bench's block simulations of the four extracted leaves (frontend, bias, blanking and gain2) at that process, supply and temperature. {bench_source}
 
 ## Results
 

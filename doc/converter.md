@@ -13,11 +13,11 @@ The detector model senses S2 (`sw` at its drain, `swgnd` at its source). The con
 
 The trim code at each process is the highest code whose model threshold at 27 °C lies above zero, as the production search picks it, plus the trim offset. Offset 1 applies the next code up, which by the model's step law puts the threshold one step lower. Both offsets run at tt 27 °C, and offset 1, the one with the larger net energy there, is used at every other point.
 
-The timer ends each delivery a fixed time after the turn-on command, through the same controller and gate delay. It is sized at tt 27 °C as the mean time that S2 conducted forward current in the detector's offset-0 run there (3.6386 µs), so that it opens the switches at zero current at that point. Elsewhere that time is scaled by the delay of a kit delay cell (`model/delay_cell.sp`: a kit buffer drives a 1.25 MΩ res_high_po into 5 pF of MIM capacitor, read by two kit inverters). The cell runs at the point's process and temperature with its passives at the corner's extreme, on the kit models of the model bench's own run there. Its whole supply charge over a cycle, that is the capacitor's charge, the first inverter's crowbar current on the slow ramp and the leakage for the rest of the period, is charged to the timer. The timer's runs have no detector.
+The timer ends each delivery a fixed time after the turn-on command, through the same controller and gate delay. It is sized at tt 27 °C as the mean time that S2 conducted forward current in the detector's offset-0 run there (3.6421 µs), so that it opens the switches at zero current at that point. Elsewhere that time is scaled by the delay of a kit delay cell (`model/delay_cell.sp`: a kit buffer drives a 1.25 MΩ res_high_po into 5 pF of MIM capacitor, read by two kit inverters). The cell runs at the point's process and temperature with its passives at the corner's extreme, on the kit models of the model bench's own run there. Its whole supply charge over a cycle, that is the capacitor's charge, the first inverter's crowbar current on the slow ramp and the leakage for the rest of the period, is charged to the timer. The timer's runs have no detector.
 
 ## Points
 
-The record runs tt, ss and ff at −40, 27 and 85 °C. Each process runs at the supply and passives of its locked corner (tt at 1.8 V with typical passives, ss at 1.62 V with resistors and capacitors high, ff at 1.98 V with resistors and capacitors low), and the detector is supplied at that voltage in the record. The model's parameters and the switch's on-resistance at each point come from the model bench's block simulations of the schematic bias, blanking and gain2 and the extracted frontend at that process, supply and temperature. The model bench ran as `signoff sim signoff/bunzcd.toml model --corner tt,ss_cold,ff_hot --at temp=-40,27,85 --out /work/main/build/converter/params -j 6`.
+The record runs tt, ss and ff at −40, 27 and 85 °C. Each process runs at the supply and passives of its locked corner (tt at 1.8 V with typical passives, ss at 1.62 V with resistors and capacitors high, ff at 1.98 V with resistors and capacitors low), and the detector is supplied at that voltage in the record. The model's parameters and the switch's on-resistance at each point come from the model bench's block simulations of the four extracted leaves (frontend, bias, blanking and gain2) at that process, supply and temperature. The model bench ran as `signoff sim signoff/bunzcd.toml model --corner tt,ss_cold,ff_hot --at temp=-40,27,85 --out /work/main/build/converter/params -j 4`.
 
 ## Results
 
@@ -25,15 +25,15 @@ Figures per cycle, averaged over the 1,000 cycles of each run:
 
 | Process | Temperature (°C) | Supply (V) | Reverse, detector (pC) | Undelivered, detector (pC) | Reverse, timer (pC) | Undelivered, timer (pC) | Delivered, detector (nJ) | Delivered, timer (nJ) | Own supply, detector (nJ) | Own supply, timer (nJ) | Net, detector against timer (nJ) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | −40 | 1.8 | 6.58 | 0.00 | 0.00 | 84.20 | 43.530 | 43.355 | 0.1417 | 0.0135 | +0.047 |
-| tt | 27 | 1.8 | 4.89 | 0.00 | 1.28 | 0.00 | 42.136 | 42.143 | 0.1588 | 0.0293 | −0.136 |
-| tt | 85 | 1.8 | 3.66 | 0.00 | 187.54 | 0.00 | 40.973 | 40.690 | 0.1846 | 0.0530 | +0.152 |
-| ss | −40 | 1.62 | 0.06 | 0.00 | 337.48 | 0.00 | 42.462 | 41.841 | 0.0895 | 0.0073 | +0.538 |
-| ss | 27 | 1.62 | 0.24 | 0.00 | 1063.56 | 0.00 | 41.090 | 39.152 | 0.1072 | 0.0099 | +1.841 |
-| ss | 85 | 1.62 | 0.32 | 0.00 | 2181.89 | 0.00 | 39.829 | 35.761 | 0.1293 | 0.0166 | +3.955 |
-| ff | −40 | 1.98 | 2.51 | 0.00 | 0.00 | 677.11 | 44.833 | 43.226 | 0.2039 | 0.0581 | +1.461 |
-| ff | 27 | 1.98 | 2.07 | 0.00 | 0.00 | 488.95 | 42.707 | 41.870 | 0.2190 | 0.1037 | +0.722 |
-| ff | 85 | 1.98 | 1.67 | 0.00 | 0.00 | 319.02 | 41.264 | 40.873 | 0.2618 | 0.1596 | +0.289 |
+| tt | −40 | 1.8 | 3.69 | 0.00 | 0.00 | 82.58 | 43.541 | 43.358 | 0.1490 | 0.0135 | +0.048 |
+| tt | 27 | 1.8 | 3.37 | 0.00 | 1.55 | 0.00 | 42.140 | 42.143 | 0.1730 | 0.0293 | −0.147 |
+| tt | 85 | 1.8 | 2.92 | 0.00 | 191.40 | 0.00 | 40.975 | 40.668 | 0.1998 | 0.0530 | +0.160 |
+| ss | −40 | 1.62 | 8.38 | 0.00 | 342.70 | 0.00 | 42.442 | 41.832 | 0.0885 | 0.0073 | +0.529 |
+| ss | 27 | 1.62 | 6.49 | 0.00 | 1072.22 | 0.00 | 41.076 | 39.136 | 0.1133 | 0.0099 | +1.836 |
+| ss | 85 | 1.62 | 5.95 | 0.00 | 2196.24 | 0.00 | 39.817 | 35.733 | 0.1396 | 0.0166 | +3.961 |
+| ff | −40 | 1.98 | 0.54 | 0.00 | 0.00 | 675.19 | 44.842 | 43.233 | 0.2259 | 0.0581 | +1.441 |
+| ff | 27 | 1.98 | 1.06 | 0.00 | 0.00 | 486.99 | 42.711 | 41.874 | 0.2416 | 0.1037 | +0.698 |
+| ff | 85 | 1.98 | 1.01 | 0.00 | 0.00 | 316.13 | 41.265 | 40.876 | 0.2843 | 0.1596 | +0.264 |
 
 The reverse charge flows back from the output through S4, the inductor and S2 while they are still on after the inductor current has reversed. The undelivered charge is what the inductor still carried forward when S2 and S4 opened early, and it reaches the output through the body diodes. The energy delivered is the charge into the storage capacitor at its voltage. The net energy is the detector's delivered energy less its own supply energy, less the same for the timer, so a positive figure is a gain of the detector. The storage capacitor moved by at most 5.7 mV over a run.
 
@@ -41,33 +41,33 @@ The two trim offsets at tt 27 °C:
 
 | Offset | Code | Threshold at 27 °C (mV) | Reverse (pC) | Undelivered (pC) | Delivered (nJ) | Own supply (nJ) | Net against timer (nJ) |
 |---|---|---|---|---|---|---|---|
-| 0 | 12 | 0.788 | 27.66 | 0.00 | 42.102 | 0.1602 | −0.172 |
-| 1 | 13 | −0.052 | 4.89 | 0.00 | 42.136 | 0.1588 | −0.136 |
+| 0 | 12 | 0.541 | 24.28 | 0.00 | 42.102 | 0.1744 | −0.186 |
+| 1 | 13 | −0.303 | 3.37 | 0.00 | 42.140 | 0.1730 | −0.147 |
 
 ## Aims
 
 The detector must gain against the timer at every point but tt 27 °C, where the timer was sized, and lose less than 0.1 nJ per cycle there. Points that miss:
 
-- tt 27 °C: the detector loses 0.136 nJ per cycle against the timer, at least the 0.1 nJ aimed at where the timer was sized
+- tt 27 °C: the detector loses 0.147 nJ per cycle against the timer, at least the 0.1 nJ aimed at where the timer was sized
 
 ## Parameters at each point
 
 | Process | Temperature (°C) | Code | S2 on-resistance (Ω) | `tau_wake` (µs) | `wake_charge` (pC) | `idd` (µA) | `idd_off` (nA) | Wake-up, delivery, disabled (pC) | Timer delay (µs) | Timer supply (pC) | Delay on the ramp, model and transistors (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | −40 | 13 | 3.003 | 0.448 | 31.98 | 7.96 | 0.2 | 44.2, 30.3, 4.2 | 3.3635 | 7.5 | 56.9, 60.9 |
-| tt | 27 | 13 | 3.863 | 0.435 | 35.16 | 9.09 | 0.2 | 49.2, 34.0, 5.0 | 3.6386 | 16.3 | 54.2, 59.8 |
-| tt | 85 | 13 | 4.530 | 0.435 | 36.19 | 10.07 | 0.7 | 51.8, 36.9, 13.8 | 3.9136 | 29.5 | 52.3, 61.7 |
-| ss | −40 | 14 | 3.792 | 0.633 | 18.79 | 6.52 | 0.2 | 27.2, 24.4, 3.6 | 4.1248 | 4.5 | 66.0, 72.2 |
-| ss | 27 | 14 | 4.692 | 0.469 | 23.59 | 7.45 | 0.2 | 34.8, 27.1, 4.3 | 4.4887 | 6.1 | 65.0, 72.2 |
-| ss | 85 | 14 | 5.481 | 0.448 | 26.22 | 8.31 | 0.6 | 38.9, 29.8, 11.1 | 4.8786 | 10.2 | 62.0, 71.3 |
-| ff | −40 | 13 | 2.080 | 0.435 | 46.73 | 9.46 | 0.3 | 61.3, 36.4, 5.3 | 2.6058 | 29.3 | 45.5, 48.7 |
-| ff | 27 | 13 | 3.434 | 0.435 | 45.93 | 10.98 | 0.3 | 62.9, 41.1, 6.6 | 2.7746 | 52.4 | 46.2, 50.5 |
-| ff | 85 | 13 | 4.302 | 0.435 | 45.85 | 12.40 | 1.1 | 65.1, 45.5, 21.6 | 2.9494 | 80.6 | 44.9, 52.0 |
+| tt | −40 | 13 | 3.003 | 0.474 | 35.06 | 8.17 | 0.2 | 47.2, 31.1, 4.4 | 3.3667 | 7.5 | 62.4, 62.7 |
+| tt | 27 | 13 | 3.863 | 0.446 | 41.69 | 9.35 | 0.3 | 55.9, 34.9, 5.2 | 3.6421 | 16.3 | 65.3, 65.0 |
+| tt | 85 | 13 | 4.530 | 0.435 | 42.85 | 10.37 | 0.7 | 58.9, 38.1, 14.1 | 3.9173 | 29.5 | 68.8, 67.7 |
+| ss | −40 | 13 | 3.792 | 0.749 | 16.99 | 6.78 | 0.2 | 24.8, 26.1, 3.8 | 4.1287 | 4.5 | 72.6, 73.6 |
+| ss | 27 | 13 | 4.692 | 0.530 | 25.64 | 7.75 | 0.2 | 36.6, 28.9, 4.4 | 4.4930 | 6.1 | 75.8, 75.1 |
+| ss | 85 | 13 | 5.481 | 0.464 | 30.42 | 8.62 | 0.6 | 43.4, 31.4, 11.3 | 4.8833 | 10.2 | 79.9, 78.3 |
+| ff | −40 | 13 | 2.080 | 0.435 | 56.54 | 9.70 | 0.3 | 71.4, 37.2, 5.5 | 2.6083 | 29.3 | 53.0, 52.6 |
+| ff | 27 | 13 | 3.434 | 0.435 | 55.62 | 11.28 | 0.3 | 73.0, 42.2, 6.9 | 2.7773 | 52.4 | 55.0, 55.3 |
+| ff | 85 | 13 | 4.302 | 0.435 | 54.93 | 12.81 | 1.1 | 74.7, 46.9, 21.9 | 2.9523 | 80.6 | 56.8, 57.2 |
 
-The model bench takes `tau_wake` and `wake_charge` from a transient of the whole detector with `en` rising and `blank` high, beside a copy that runs from its operating point. `tau_wake` is the time until the supply current stays within 10 % of the running copy's, divided by ln 10, and the model holds `zc` low until its ready state has risen that far. `wake_charge` is the charge that the transistors draw beyond the model's own rise of the current, so that each wake-up of the model draws the same charge. The transistors settled in 1.00 to 1.46 µs after `en` and drew 28.0 to 64.8 pC over the first 2 µs, against the wake-up column of the table. `idd_off` is the average from 5 to 6 ms after `en` falls, with `blank` high at the trimmed code, as the supply bench takes it. The wake-up, delivery and disabled columns are the model's supply charge per cycle in the record.
+The model bench takes `tau_wake` and `wake_charge` from a transient of the whole detector with `en` rising and `blank` high, beside a copy that runs from its operating point. `tau_wake` is the time until the supply current stays within 10 % of the running copy's, divided by ln 10, and the model holds `zc` low until its ready state has risen that far. `wake_charge` is the charge that the transistors draw beyond the model's own rise of the current, so that each wake-up of the model draws the same charge. The transistors settled in 1.00 to 1.72 µs after `en` and drew 25.5 to 74.6 pC over the first 2 µs, against the wake-up column of the table. `idd_off` is the average from 5 to 6 ms after `en` falls, with `blank` high at the trimmed code, as the supply bench takes it. The wake-up, delivery and disabled columns are the model's supply charge per cycle in the record.
 
 ## Limits of the record
 
-Each run is one transient of the whole record under ngspice's own timestep control (reltol 1e-4, steps of at most 1 ms), with no cycle extrapolated. The detector's figures carry the model's own delay error, largest at tt 85 °C, where the model flags 15 % sooner than the transistors, so its reverse charge there is optimistic. Nothing was run at other supplies or on mismatch samples. The model bench's run printed these rows of its own:
+Each run is one transient of the whole record under ngspice's own timestep control (reltol 1e-4, steps of at most 1 ms), with no cycle extrapolated. The detector's figures carry the model's own delay error, largest at ss 85 °C, where the model flags 2 % later than the transistors, so its reverse charge there is pessimistic. Nothing was run at other supplies or on mismatch samples. The model bench's run printed these rows of its own:
 
-- row model_delay_agreement, missed on the schematic: 15.2 % (at most 15) at tt temp=85.0; 9 values from 6.57 to 15.2, 1 outside
+- row model_delay_agreement, met on the schematic: 2.11 % (at most 15) at ss_cold temp=85.0; 9 values from 0.38 to 2.11
