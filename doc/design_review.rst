@@ -64,7 +64,7 @@ The plan was reviewed before any circuit was designed. The table keeps each find
 Review of the first cut and of the plan for the drawn core
 ----------------------------------------------------------
 
-The first cut was read again as a designer would, with runs of its benches, and the plan for the drawn core was then read without simulation. Findings R1 to R9 came out of those two readings; R6 to R8 amend R1 and R2. R10 and R11 came out of a reading of the plan for the model, the trim logic's bench and flow, and the last faults. The runs named below are the whole ``signoff run`` on every configuration that ``.ci/run`` made on a clean clone of 6ecd7bc, with all four leaves extracted, unless a row names another run (``make crossings`` ran once, on fe5242f's design); the README gives their figures.
+The first cut was read again as a designer would, with runs of its benches, and the plan for the drawn core was then read without simulation. Findings R1 to R9 came out of those two readings; R6 to R8 amend R1 and R2. R10 and R11 came out of a reading of the plan for the model, the trim logic's bench and flow, and the last faults. The runs named below are the whole ``signoff run`` on every configuration that ``.ci/run`` made on a clean clone of e8223be, with all four leaves extracted, unless a row names another run (``make crossings`` ran once, on fe5242f's design); the README gives their figures.
 
 .. list-table::
    :header-rows: 1
@@ -80,7 +80,7 @@ The first cut was read again as a designer would, with runs of its benches, and 
      - serious
      - Mpass, an lvt nfet with its gate at ``mid`` (half the supply from two diode-connected lvt pfets, on with ``en`` low), stands between ``sw`` and the T-switch, and Mrpass copies it in the replica path; the series devices went to W = 4 µm to keep the path under 1 kΩ
      - blanking bench with the reverse-current switch-off at ``en`` = 1 and 0, and the function bench, each printing ``gate_excess_v`` (rows ``blanking_gate_excess`` and ``function_gate_excess``, at most 0.1 V)
-     - passes: ``gate_excess_v`` 0.023 to 0.051 V in the blanking bench and 0.038 to 0.055 V in the function bench; the woken sensing path is 592 to 751 Ω
+     - passes: ``gate_excess_v`` 0.023 to 0.051 V in the blanking bench and 0.038 to 0.055 V in the function bench; the woken sensing path is 595 to 776 Ω
    * - R2
      - a release 5 ns before the end of body-diode conduction put 2.6 V from the series gate to ``sw``
      - serious
@@ -133,7 +133,7 @@ The first cut was read again as a designer would, with runs of its benches, and 
      - once the frontend is drawn, every bench simulates its extraction, so a circuit fault patched into the cgstage or trimdac schematic changes nothing and goes uncaught
      - moderate
      - the circuit fault that moves a figure of the model is planted in the bias: ``bias_resistor_half`` draws R1 at half its length, so every bias current doubles. Once the bias was drawn the slip went into ``xschem/bias.sch`` and ``layout/bias.tcl`` alike (ten legs of 15.1 µm), so LVS matches and the extraction carries it. gain2's tail at a quarter of its width was tried first and fails no row (77.6 ns of ramp delay at tt and 87.1 ns at ss_cold, against 100 ns), so it was not kept
-     - ``[[fault]]`` on row ``supply_current``; the model bench's ``param_idd`` moves from 9.09 to 16.50 µA and ``param_a1`` from 22.6 to 36.4 with the fault (a run of the model bench on a patched copy of 2b29eab at tt)
+     - ``[[fault]]`` on row ``supply_current``; the model bench's ``param_idd`` moves from 9.35 to 16.43 µA and ``param_a1`` from 22.0 to 34.8 with the fault (a run of the model bench at tt on a patched copy of e8223be, with the drawn bias)
      - passes: the fault fails ``supply_current``
    * - R11
      - the plan allowed 40 minutes of CI where the specification aims at 30
@@ -145,7 +145,7 @@ The first cut was read again as a designer would, with runs of its benches, and 
 Review of the detector in its converter
 ---------------------------------------
 
-The signed-off detector was then judged by what it saves in its converter, with its own supply paid, and the plan for that work was read once more before it started. R12 to R15 came out of the first reading and R16 to R20 out of the second; R16 to R18 amend R13 to R15. Unless a row says otherwise, the runs named below are the whole ``signoff run`` on every configuration that ``.ci/run`` made on a clean clone of 6ecd7bc, with all four leaves extracted, and ``make converter`` (model), which ran once on 9380e15's design and not since.
+The signed-off detector was then judged by what it saves in its converter, with its own supply paid, and the plan for that work was read once more before it started. R12 to R15 came out of the first reading and R16 to R20 out of the second; R16 to R18 amend R13 to R15. Unless a row says otherwise, the runs named below are the whole ``signoff run`` on every configuration that ``.ci/run`` made on a clean clone of e8223be, with all four leaves extracted, and ``make converter`` (model, with its parameters from the four extracted leaves), which ran once on e8223be's design.
 
 .. list-table::
    :header-rows: 1
@@ -173,19 +173,19 @@ The signed-off detector was then judged by what it saves in its converter, with 
      - serious
      - the record raises ``en`` 2 µs before each delivery, charges the detector's waking, enabled and disabled supply from the model and the timer's delay cell supply to the timer, and runs tt, ss and ff at −40, 27 and 85 °C with the model's parameters from the model bench there
      - ``make converter``, ``doc/converter.md``
-     - partly: the detector gains 0.05 to 3.96 nJ per cycle at eight points, and loses 0.136 nJ at tt 27 °C, where the timer was sized, against an aim of under 0.1 nJ (model)
+     - partly: the detector gains 0.05 to 3.96 nJ per cycle at eight points, and loses 0.147 nJ at tt 27 °C, where the timer was sized, against an aim of under 0.1 nJ (model)
    * - R15
      - the trimmed threshold lies up to one step above zero, so the detector adds its own reverse charge (28 pC per cycle at tt 27 °C)
      - moderate
      - input ``offset`` of the search logic: once the search is done, ``trim`` drives the result plus 0 or 1, held at 31
      - logic bench (both offsets, saturation, ``trim_fail``), reset test, flow; ``make converter`` at both offsets
-     - passes: 0 failures in 29 cases (22 at offset 0, 7 at offset 1), 0 unknown outputs after reset, 0 route violations and 796.9 ns and 0.168 ns of setup and hold slack; offset 1 cuts the reverse charge at tt 27 °C from 27.7 to 4.9 pC per cycle (model) and is used at every other point
+     - passes: 0 failures in 29 cases (22 at offset 0, 7 at offset 1), 0 unknown outputs after reset, 0 route violations and 796.9 ns and 0.168 ns of setup and hold slack; offset 1 cuts the reverse charge at tt 27 °C from 24.3 to 3.4 pC per cycle (model) and is used at every other point
    * - R16
      - the energy budget did not close at the timer's own point (66 pC of supply charge and 10 pC of own reverse charge)
      - serious
      - budget of 16 pC wake-up, 30 pC sensing, 4 pC disabled and 5 pC own reverse charge with offset 1
      - ``make converter`` at tt 27 °C
-     - fails: the wake-up draws 49 pC per cycle (35 pC of it the start-up's overshoot of ``pbias``), sensing 34 pC and disabled 5 pC, with 4.9 pC of own reverse charge, so the detector loses 0.136 nJ against the timer there (model); listed in ``signoff/pending``
+     - fails: the wake-up draws 55.9 pC per cycle (41.7 pC of it the start-up's overshoot, which the ``pbias`` drive follows), sensing 34.9 pC and disabled 5.2 pC, with 3.4 pC of own reverse charge, so the detector loses 0.147 nJ against the timer there (model); two attempts at the wake-up charge are recorded in ``doc/failures.md`` and neither was kept; listed in ``signoff/pending``
    * - R17
      - the frontend's trim and park inverters, gain2's output gate and the blanking cell's gate drive leak at least 16 nA at ff_hot with ``en`` low
      - serious
@@ -203,7 +203,7 @@ The signed-off detector was then judged by what it saves in its converter, with 
      - moderate
      - a MIM capacitor from vdd to ``mid`` beside the one to vss, so ``mid`` follows half the supply as it rises
      - blanking bench, two power-up cases with ``en`` low and ``mid`` from 0 V counted in ``gate_excess_v`` (row ``blanking_gate_excess``), and ``path_woken_ohm`` just after the first release (row ``blanking_path_woken``, at most 1 kΩ)
-     - passes: at most 0.051 V of excess over every case, the power-up cases included; path 628, 751 and 592 Ω at tt, ss_cold and ff_hot, after Cmidtop went to 11 × 11 µm with its top plate on ``mid`` (1,182 Ω at ss_cold with the drawn blanking cell before)
+     - passes: at most 0.051 V of excess over every case, the power-up cases included; path 634, 776 and 595 Ω at tt, ss_cold and ff_hot with the detector as the path's load, after Cmidtop went to 11 × 11 µm with its top plate on ``mid`` (1,182 Ω at ss_cold with the drawn blanking cell before)
    * - R20
      - a settle time judged against the same run's final current passes a start-up that never lets go and gives zero for a dead start
      - moderate

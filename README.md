@@ -30,7 +30,7 @@ The datasheet, with the electrical table, the trim, the layout and the converter
 | trim[4:0] | digital in | vss/vdd | trim code; raising it lowers the threshold; 01101 gives zero with no mismatch |
 | zc | digital out | vss/vdd | 1 when vsense = v(sw) − v(swgnd) is above the threshold (reverse current); drives a kit inverter and 20 fF |
 
-Sweeps of the blanking bench outside CI, on the schematic before the frontend was drawn, held the gate bound down to a release 0.35 ns after the driver's input at ss_cold, so the 1 ns condition has margin; in CI the blanking bench releases 0.75 to 1.0 ns after the driver's input at the three corners. The enable deck releases `blank` 2 µs after `en` with no false flag at the three corners, by which time the whole detector's supply current has settled within 10 % of its running value (0.85, 1.46 and 0.67 µs at tt, ss_cold and ff_hot), and the ramp bench's woken case meets its delay with `en` raised 2 µs before the release.
+Sweeps of the blanking bench outside CI, on the schematic before the frontend was drawn, held the gate bound down to a release 0.35 ns after the driver's input at ss_cold, so the 1 ns condition has margin; in CI the blanking bench releases 0.75 to 1.0 ns after the driver's input at the three corners. The enable deck releases `blank` 2 µs after `en` with no false flag at the three corners, by which time the whole detector's supply current has settled within 10 % of its running value (0.94, 1.73 and 0.72 µs at tt, ss_cold and ff_hot), and the ramp bench's woken case meets its delay with `en` raised 2 µs before the release.
 
 ## Macro
 
@@ -60,7 +60,7 @@ The macro is 409.1 × 145.0 µm (59,295 µm²), from the GDS and LEF that `layou
 
 ## Results
 
-The figures below come from the whole `signoff run` on all six configurations that `.ci/run` made on a clean clone of 6ecd7bc on 2026-12-23 with an empty HOME (SIGNOFF PASS on every configuration, 25.6 minutes on 8 cores). In every bench of `signoff/bunzcd.toml` all four leaves (frontend, bias, blanking, gain2) are their Magic extractions, capacitance only; the startup deck holds the extracted bias alone. signoff labels these rows "on the schematic", but the netlists it simulates are the extractions. Each figure is the worst over the runs that its row makes at that corner.
+The figures below come from the whole `signoff run` on all six configurations that `.ci/run` made on a clean clone of e8223be on 2026-12-23 with an empty HOME (SIGNOFF PASS on every configuration, 60.8 minutes on 8 cores that other runs shared, so that time says nothing of CI's own). In every bench of `signoff/bunzcd.toml` all four leaves (frontend, bias, blanking, gain2) are their Magic extractions, capacitance only, and the startup deck holds the whole detector around the bias, so `pbias` carries its real load. signoff labels these rows "on the schematic", but the netlists it simulates are the extractions. Each figure is the worst over the runs that its row makes at that corner.
 
 | Row | Limit | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -74,17 +74,17 @@ The figures below come from the whole `signoff run` on all six configurations th
 | blank_recovery | ≤ 150 ns | four extracted leaves | 53.1 ns | 74.6 ns | 42.7 ns |
 | blanking_false_flag (own row) | 0 ns | four extracted leaves | 0 ns | 0 ns | 0 ns |
 | blanking_gate_excess (own row) | ≤ 0.1 V | four extracted leaves | 0.032 V | 0.051 V | 0.023 V |
-| blanking_path_woken (own row) | ≤ 1 kΩ | four extracted leaves | 628 Ω | 751 Ω | 592 Ω |
+| blanking_path_woken (own row) | ≤ 1 kΩ | four extracted leaves | 634 Ω | 776 Ω | 595 Ω |
 | function_gate_excess (own row) | ≤ 0.1 V | four extracted leaves | 0.038 V | 0.055 V | 0.049 V |
 | enable_false_flag (own row) | 0 ns | four extracted leaves | 0 ns | 0 ns | 0 ns |
 | wake_settle (own row) | ≤ 2 µs | four extracted leaves | 0.94 µs | 1.73 µs | 0.72 µs |
 | supply_current | ≤ 12 µA at tt | four extracted leaves | 9.36 µA | | |
 | supply_disabled (own row) | ≤ 20 nA | four extracted leaves | 0.039 nA | 0.011 nA | 0.86 nA |
-| bias_startup | ≤ 10 µs | extracted bias alone | 0.75 µs | 2.04 µs | 0.49 µs |
+| bias_startup | ≤ 10 µs | four extracted leaves | 0.86 µs | 1.58 µs | 0.67 µs |
 | function_typical, function_corners | 4 of 4 cycles | four extracted leaves | 4 | 4 | 4 |
 | sar_matches_sweep (30 samples) | ≤ 1 LSB | four extracted leaves | 0 LSB | 0 LSB | 0 LSB |
 | ripple_threshold_shift (stretch) | ≤ 1 mV | four extracted leaves | 0.070 mV | 0.158 mV | 0.215 mV |
-| model_delay_agreement (tt only) | ≤ 15 % | model against four extracted leaves | 10.4 % | | |
+| model_delay_agreement (tt only) | ≤ 15 % | model against four extracted leaves | 0.54 % | | |
 | logic_bench, logic_reset, flow_routed (no corners) | 0 | RTL, stock flow | 0 | | |
 | flow_setup_slack, flow_hold_slack | ≥ 0 ns | stock flow, sky130hd | 796.9 ns, 0.168 ns | | |
 
@@ -102,29 +102,31 @@ The macro row runs the same ramp bench as `ramp_delay`, on the macro's whole ext
 
 The specification asks for the mismatch rows and the search on the schematic; here they run on the four extracted leaves, which is the stricter case. The ripple bench reads the specification's 50 mV as 50 mV peak on the supply source (100 mV peak to peak at the pin), stepped over eight phases against the crossing.
 
-Figures that the design review asks the benches to show, from the CI run on 9380e15, before the leaves other than the frontend were drawn (not yet gathered again from the run on 6ecd7bc, whose step sweep now runs at the −40 °C points only):
+Figures that the design review asks the benches to show, from the same CI run on e8223be:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| untrimmed threshold σ over 30 samples | 0.74 mV | 0.75 mV | 0.74 mV |
-| smallest and largest trim step (points at 1.98 V) | 0.73 to 1.45 LSB | 0.72 to 1.48 LSB | 0.74 to 1.41 LSB |
-| stage 1 gain at the trimmed code (ramp bench) | 22.6 | 22.7 | 23.0 |
-| sensing path resistance, pass, series and gate devices | 541 Ω | 701 Ω | 500 Ω |
-| `sw` range seen by the blanking bench | −0.60 to 2.48 V | −0.64 to 2.42 V | −0.52 to 2.54 V |
-| `sw` range seen by the function bench | −0.69 to 2.39 V | −0.69 to 2.38 V | −0.64 to 2.38 V |
-| reverse charge per cycle at code 01101 (function bench) | 4.8 pC | 13.5 pC | 1.9 pC |
-| wake-up charge from `en` to settling (enable deck) | 38.8 pC | 24.3 pC | 48.9 pC |
-| running supply current, operating point (enable deck) | 9.00 µA | 6.83 µA | 12.15 µA |
+| untrimmed threshold σ over 30 samples (code 01101) | 0.98 mV | 0.99 mV | 0.97 mV |
+| smallest and largest trim step (−40 °C, 1.98 V) | 0.73 to 1.44 LSB | 0.71 to 1.47 LSB | 0.74 to 1.41 LSB |
+| stage 1 gain at the trimmed code (ramp bench) | 22.0 | 22.0 | 22.5 |
+| sensing path resistance, pass, series and gate devices (blanking bench) | 630 Ω | 795 Ω | 589 Ω |
+| `sw` range seen by the blanking bench | −0.60 to 2.48 V | −0.64 to 2.42 V | −0.53 to 2.54 V |
+| `sw` range seen by the function bench | −0.69 to 2.38 V | −0.69 to 2.37 V | −0.64 to 2.36 V |
+| reverse charge per cycle at code 01101 (function bench) | 3.5 pC | 7.6 pC | 1.2 pC |
+| wake-up charge from `en` to settling (enable deck) | 46.2 pC | 23.5 pC | 58.7 pC |
+| running supply current, operating point (enable deck) | 9.26 µA | 6.99 µA | 12.56 µA |
+
+The untrimmed σ was 0.74 to 0.75 mV in the CI run on 9380e15, with bias, blanking and gain2 still schematics, and is 0.97 to 0.99 mV with all four leaves extracted. It stays inside the 1.2 mV that the trim budget allows, and every trimmed row holds, but the cause of the rise has not been traced. The wake-up charge is about 37 pC above what the running current alone would draw in the same time at tt, because the start-up overshoots and the `pbias` drive follows it (see `doc/failures.md`, Wake-up).
 
 `make crossings`, run once outside CI on the design of fe5242f (before the bias core, the start-up drive and the disabled state changed, and not run again since), meets every row at slow devices hot at the high supply, fast devices cold at the low supply, and each process with the passives at the other extreme, and at code 31 at ss_cold. Its table is in `doc/crossings.md`.
 
-The model bench measures the model's parameters at tt from block simulations of the transistors (thresholds at codes 0, 13 and 31, `.ac` of each stage, swings, supply current enabled and 5 to 6 ms after `en` falls, output edge, and the whole detector waking with `blank` high beside a running copy, which gives the ready state's time constant and the start-up's extra charge), then runs the model and the transistors on the same 20 mV/µs ramp, each delay counted from its own threshold: 54.2 ns for the model against 59.8 ns for the transistors. The same bench at −40 and 85 °C, run for the converter record, gives 6.6 % and 15.2 %, so the model is fast at every temperature, most of all when hot, because the sense inverter's own delay is not in it. The logic bench runs `rtl/trim_sar.sv` in Icarus through d_cosim around the model with its input shorted, at 20 offsets across the trim range and one beyond each end, and checks each end code against the model's own sweep and `trim_fail`. Seven of those cases run again with the search's `offset` input set, among them both ends and code 30, and check that `trim` drives the result plus one, held at 31, with `trim_fail` unchanged. The flow script `flow/flow.sh` runs the kit's stock OpenROAD flow on trim_sar at 1 MHz on a 70 × 70 µm die (1,690 µm² of cells), and reads the slack at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate.
+The model bench measures the model's parameters at tt from block simulations of the transistors, then runs the model and the transistors on the same 20 mV/µs ramp, each delay counted from its own threshold: 65.3 ns for the model against 65.0 ns for the transistors (0.54 %). The block simulations are the thresholds at codes 0, 13 and 31, an `.ac` of each stage just off its balance point, where gain2's sense inverter rests at its rail, the swings, a step of trim bit 0 across the threshold for the sense inverter's rate, the supply current enabled and 5 to 6 ms after `en` falls, the output edge, and the whole detector waking with `blank` high beside a running copy, which gives the ready state's time constant and the start-up's extra charge. The model carries the sense inverter as a stage that integrates stage 2's overdrive above its trip point, because that inverter takes 13.9 ns of the 65 ns at tt and its delay goes roughly as the inverse square root of the slope. Over the nine points of the converter record the model is within 2.1 % of the transistors. The logic bench runs `rtl/trim_sar.sv` in Icarus through d_cosim around the model with its input shorted, at 20 offsets across the trim range and one beyond each end, and checks each end code against the model's own sweep and `trim_fail`. Seven of those cases run again with the search's `offset` input set, among them both ends and code 30, and check that `trim` drives the result plus one, held at 31, with `trim_fail` unchanged. The flow script `flow/flow.sh` runs the kit's stock OpenROAD flow on trim_sar at 1 MHz on a 70 × 70 µm die (1,690 µm² of cells), and reads the slack at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate.
 
-Five faults are planted, each a patch under `tests/faults/` that signoff applies to a copy. `no_startup` (the bias loses its start-up device MS2) and `bias_resistor_half` (R1 drawn at half its length, ten legs of 15.1 µm) are slips drawn in both `xschem/bias.sch` and `layout/bias.tcl`, so LVS still matches and the extraction carries them, and they fail `bias_startup` and `supply_current`. An earlier run of the model bench on a patched copy of 2b29eab at tt, with the bias still a schematic, moved the model's `idd` from 9.09 to 16.50 µA and `a1` from 22.6 to 36.4 with `bias_resistor_half`; that run was not repeated on the drawn bias. `sar_keeps_on_high` (the search keeps a bit on `zc` = 1) fails `logic_bench`, `dac_unit_open` (a DAC unit's drain left off its track) fails the frontend's LVS, and `trim_pins_swapped` (the `trim[0]` and `trim[1]` pin labels on each other's tracks) fails the macro's LVS.
+Five faults are planted, each a patch under `tests/faults/` that signoff applies to a copy. `no_startup` (the bias loses its start-up device MS2) and `bias_resistor_half` (R1 drawn at half its length, ten legs of 15.1 µm) are slips drawn in both `xschem/bias.sch` and `layout/bias.tcl`, so LVS still matches and the extraction carries them, and they fail `bias_startup` and `supply_current`. A run of the model bench at tt on a copy of e8223be with `bias_resistor_half` applied, built from both patched views, moved the model's `idd` from 9.35 to 16.43 µA and `a1` from 22.0 to 34.8. `sar_keeps_on_high` (the search keeps a bit on `zc` = 1) fails `logic_bench`, `dac_unit_open` (a DAC unit's drain left off its track) fails the frontend's LVS, and `trim_pins_swapped` (the `trim[0]` and `trim[1]` pin labels on each other's tracks) fails the macro's LVS.
 
-`make converter`, run outside CI (8.7 minutes on 6 cores, on the design of 9380e15), runs the model in a behavioural discontinuous buck-boost for 1,000 cycles at tt, ss and ff and at −40, 27 and 85 °C, against a fixed timer sized at tt 27 °C whose delay follows a kit delay cell at each point. The controller raises `en` 2 µs before each delivery and lowers it after the flag, and each side pays its own supply. The detector, with the search's offset set, gains 0.05 to 3.96 nJ per cycle against the timer at eight of the nine points, out of about 42 nJ delivered, and loses 0.136 nJ at tt 27 °C, where the timer is exact, against an aim of under 0.1 nJ. Its own supply takes 0.159 nJ per cycle there, 49 pC of it the wake-up, of which 35 pC is the start-up's drive of `pbias`, which overshoots. These figures come from the model. The table is in `doc/converter.md`.
+`make converter`, run outside CI (21 minutes on 4 cores shared with other runs, on the design of e8223be), runs the model in a behavioural discontinuous buck-boost for 1,000 cycles at tt, ss and ff and at −40, 27 and 85 °C, against a fixed timer sized at tt 27 °C whose delay follows a kit delay cell at each point. The controller raises `en` 2 µs before each delivery and lowers it after the flag, and each side pays its own supply. The detector, with the search's offset set, gains 0.05 to 3.96 nJ per cycle against the timer at eight of the nine points, out of about 42 nJ delivered, and loses 0.147 nJ at tt 27 °C, where the timer is exact, against an aim of under 0.1 nJ. Its own supply takes 0.173 nJ per cycle there, 55.9 pC of it the wake-up, of which 41.7 pC is the start-up's overshoot, which the `pbias` drive follows. Two attempts at the wake-up charge, a weaker start-up and a held `pbias` drive, cut it to 15 to 20 pC on the enable deck, but the first started the reference only at about 1.6 V on the ss_cold supply ramp and the second left the ss_cold wake-up on a knife edge in one device's width, so neither was kept (`doc/failures.md`, Wake-up). These figures come from the model. The table is in `doc/converter.md`.
 
-`signoff/pending`, which CI prints, holds three items: the converter record's loss at tt 27 °C above, from the model on the design before the leaves were drawn and not rerun since; the blanking bench's path decks, which still drive the cell from ideal sources without the frontend as load (the blanking configuration's own deck measures the same path through kit buffers and resistors); and the model bench's stage-2 delay, taken at the balance point where the sense inverter adds a slow pole-zero pair, on which the 10.4 % of `model_delay_agreement` rests. Every row is met and every fault is caught.
+`signoff/pending`, which CI prints, holds one item: the converter record's loss at tt 27 °C above. Every row is met and every fault is caught.
 
 ## Layout of the repository
 

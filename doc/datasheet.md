@@ -37,32 +37,33 @@ trim[4:0] ─────────────────────► tri
 | `blank` fall after the rising edge at the low-side driver's input | 1 | | ns |
 | load on `zc` | | one kit inverter and 20 fF | |
 
-Over the whole `sw` range no gate of the detector sees more than the supply plus 0.1 V from another terminal of its device, with `en` high or low, because the pass devices at `sw` and `swgnd` have their gates at `mid`, half the supply. `blank` must rise before the power switch turns off and fall only once the switch is driven on. A release 0.35 ns after the driver's input still held the gate bound at ss_cold in sweeps of the schematic, so the 1 ns condition has margin. The wake-up time covers the start of the whole detector: its supply current settles within 10 % of its running value in 0.85, 1.46 and 0.67 µs at tt, ss_cold and ff_hot, and the flag stays low through a release at 2 µs at every corner.
+Over the whole `sw` range no gate of the detector sees more than the supply plus 0.1 V from another terminal of its device, with `en` high or low, because the pass devices at `sw` and `swgnd` have their gates at `mid`, half the supply. `blank` must rise before the power switch turns off and fall only once the switch is driven on. A release 0.35 ns after the driver's input still held the gate bound at ss_cold in sweeps of the schematic, so the 1 ns condition has margin. The wake-up time covers the start of the whole detector: its supply current settles within 10 % of its running value in 0.94, 1.73 and 0.72 µs at tt, ss_cold and ff_hot, and the flag stays low through a release at 2 µs at every corner.
 
 ## Electrical characteristics
 
-Figures in the table below come from the whole `signoff run` that `.ci/run` made on a clean clone of 9380e15 on 2026-12-23, before bias, blanking and gain2 were drawn; the README's results give the run on 6ecd7bc with all four leaves extracted (SIGNOFF PASS on both configurations), at tt (27 °C, 1.8 V), ss_cold (ss, −40 °C, 1.62 V) and ff_hot (ff, 85 °C, 1.98 V), and from 30 fixed-seed mismatch samples at each corner where a row asks for them. "Extracted" marks the frontend (cgstage and trimdac) simulated from its Magic extraction, capacitance only, with bias, blanking and gain2 as schematics with junction areas and estimated wire loads. Min and max are taken over every corner and sample that the row runs, and typical is tt without mismatch, where the row has such a run.
+Figures in the table below come from the whole `signoff run` that `.ci/run` made on a clean clone of e8223be on 2026-12-23, at tt (27 °C, 1.8 V), ss_cold (ss, −40 °C, 1.62 V) and ff_hot (ff, 85 °C, 1.98 V), and from 30 fixed-seed mismatch samples at each corner where a row asks for them. "Extracted" means that all four leaves (frontend, bias, blanking and gain2) were simulated from their Magic extractions, capacitance only, and "macro" that the whole macro was extracted, with the channel between the leaves. Min and max are taken over every corner and sample that the row runs, and typical is tt without mismatch, where the row has such a run.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| threshold after trim | trimmed at 27 °C and 1.8 V, then −40 and 85 °C at 1.62 and 1.98 V, three corners | 0.02 | 0.02 to 0.73 | 0.79 | mV | extracted |
-| threshold after trim, mismatch | 30 samples at each corner | 0.02 | | 0.99 | mV | extracted |
-| threshold at the trimmed code plus one (`offset` = 1) | as above, and 30 samples at each corner | −0.83 | −0.80 to −0.13 | 0.05 | mV | extracted |
-| threshold before trim, σ | code 01101, 30 samples at each corner | 0.74 | | 0.75 | mV | extracted |
-| margin of the trim range over the untrimmed threshold | 30 samples at each corner | 10.9 | | 13.7 | mV | extracted |
-| trim step | codes 0 to 31, points at 1.98 V at each corner | 0.72 | | 1.48 | LSB | extracted |
-| flag delay | drop rising at 20 mV/µs through the trimmed threshold | 52.0 | 59.8 | 72.2 | ns | extracted |
-| flag delay just after wake-up | as above, `en` raised 2 µs before the release | 51.7 | 59.8 | 72.2 | ns | extracted |
-| blank recovery | release with 5 mV of overdrive after 2 µs at the supply | 44.0 | 54.3 | 74.3 | ns | extracted |
+| threshold after trim | trimmed at 27 °C and 1.8 V, then −40 and 85 °C at 1.62 and 1.98 V, three corners | 0.37 | 0.43 to 0.65 | 0.81 | mV | extracted |
+| threshold after trim, mismatch | 30 samples at each corner | −0.003 | | 0.99 | mV | extracted |
+| threshold at the trimmed code plus one (`offset` = 1) | as above, and 30 samples at each corner | −0.91 | −0.44 to −0.19 | 0.06 | mV | extracted |
+| threshold before trim, σ | code 01101, 30 samples at each corner | 0.97 | 0.98 | 0.99 | mV | extracted |
+| margin of the trim range over the untrimmed threshold | 30 samples at each corner | 10.5 | | 13.8 | mV | extracted |
+| trim step | codes 0 to 31, −40 °C and 1.98 V at each corner | 0.71 | | 1.47 | LSB | extracted |
+| flag delay | drop rising at 20 mV/µs through the trimmed threshold | 57.2 | 65.0 | 73.6 | ns | extracted |
+| flag delay, whole macro | as above | 58.8 | 66.8 | 75.4 | ns | macro |
+| flag delay just after wake-up | as above, `en` raised 2 µs before the release | 57.9 | 65.1 | 73.9 | ns | extracted |
+| blank recovery | release with 5 mV of overdrive after 2 µs at the supply | 42.7 | 53.1 | 74.6 | ns | extracted |
 | false flag after release | 1 and 5 mV below the threshold, the earliest release, and a release 2 µs after `en` | | 0 | 0 | ns | extracted |
-| supply current, enabled | sensing, blanked, flag low and high | | 9.10 | 12 (limit) | µA | extracted |
-| supply current, disabled | `en` = 0 for 5 ms, codes 00000, 01101 and 11111, `blank` high and low | 0.010 | 0.037 | 0.86 | nA | extracted |
-| wake-up, supply within 10 % of its running value | `en` rising, `blank` high | 0.67 | 0.85 | 1.46 | µs | extracted |
-| wake-up charge | from `en` to the end of the wake-up | 24.3 | 38.8 | 48.9 | pC | extracted |
-| reference start-up | `en` rising, and `vdd` ramped over 100 µs | 0.45 | 0.59 | 1.07 | µs | schematic (bias) |
-| sensing path resistance just after the first release from a cold start | supply and `mid` from 0 V | 524 | 578 | 838 | Ω | extracted |
-| stage 1 gain | code 01101 | 23.3 | 23.3 | 23.8 | | extracted |
-| threshold shift under 50 mV, 1 MHz ripple on `vdd` | eight phases | | 0.072 | 0.215 | mV | extracted |
+| supply current, enabled | sensing, blanked, flag low and high | | 9.36 | 12 (limit) | µA | extracted |
+| supply current, disabled | `en` = 0 for 5 ms, codes 00000, 01101 and 11111, `blank` high and low | 0.011 | 0.039 | 0.86 | nA | extracted |
+| wake-up, supply within 10 % of its running value | `en` rising, `blank` high | 0.72 | 0.94 | 1.73 | µs | extracted |
+| wake-up charge | from `en` to the end of the wake-up | 23.5 | 46.2 | 58.7 | pC | extracted |
+| reference start-up | `en` rising, and `vdd` ramped over 100 µs, whole detector as load | 0.67 | 0.86 | 1.58 | µs | extracted |
+| sensing path resistance just after the first release from a cold start | supply and `mid` from 0 V | 595 | 634 | 776 | Ω | extracted |
+| stage 1 gain | code 01101, frontend alone | 23.3 | 23.3 | 23.8 | | extracted |
+| threshold shift under 50 mV, 1 MHz ripple on `vdd` | eight phases | | 0.070 | 0.215 | mV | extracted |
 | trim search against the full sweep | 30 samples at each corner | | 0 | 0 | LSB | extracted |
 
 The flag delay falls as the drop steepens, because stage 1 lags a ramp by a time constant and stage 2 integrates the rest:
@@ -105,29 +106,30 @@ The macro is 409.1 × 145.0 µm (59,295 µm²). It holds the four drawn leaves, 
 
 ## Model and converter
 
-`model/bunzcd.va` is a continuous-time Verilog-A model with the macro's pins. It holds the threshold with the DAC's logarithmic law over temperature, two tanh-limited poles for the two stages, the blank park and hold, a smooth output, the supply current with `en` high and low, and the wake-up. A ready state follows `en` through one pole of `tau_wake` and holds `zc` low until it has risen to 0.9, and the charge that the bias's start-up draws beyond that rise (`wake_charge`) is drawn as it rises. The model bench measures every parameter at the corner from block simulations of the transistors (thresholds at three codes, `.ac` of each stage, swings, the enabled current, the current 5 to 6 ms after `en` falls, and the whole detector waking with `blank` high beside a running copy), then runs the model and the transistors on the same 20 mV/µs ramp.
+`model/bunzcd.va` is a continuous-time Verilog-A model with the macro's pins. It holds the threshold with the DAC's logarithmic law over temperature, two tanh-limited poles for the two stages, the sense inverter as an integrating stage, the blank park and hold, a smooth output, the supply current with `en` high and low, and the wake-up. A ready state follows `en` through one pole of `tau_wake` and holds `zc` low until it has risen to 0.9, and the charge that the bias's start-up draws beyond that rise (`wake_charge`) is drawn as it rises. The model bench measures every parameter at the corner from block simulations of the transistors (thresholds at three codes, `.ac` of each stage, swings, the enabled current, the current 5 to 6 ms after `en` falls, and the whole detector waking with `blank` high beside a running copy), then runs the model and the transistors on the same 20 mV/µs ramp.
 
-The parameters below come from the model bench that `make converter` ran at tt at each temperature on 2026-12-23, on the design of this datasheet (schematic bias, blanking and gain2, extracted frontend).
+The parameters below come from the model bench that `make converter` ran at tt at each temperature on 2026-12-23, on the design of e8223be with all four leaves extracted.
 
 | Parameter | Meaning | tt, 27 °C | −40 °C | 85 °C |
 |---|---|---|---|---|
-| `n_slope`, `unit_share` | step law of the DAC (slope factor and a unit's share of a load) | 1.68, 0.0255 | 1.76, 0.0338 | 1.65, 0.0214 |
-| `a1`, `tau1` | stage 1 gain and time constant | 22.6, 30.8 ns | 23.6, 31.5 ns | 21.9, 32.3 ns |
-| `a2`, `tau2` | stage 2 gain and time constant | 25.1, 24.8 ns | 25.4, 26.9 ns | 24.2, 21.0 ns |
-| `idd`, `idd_off` | supply current enabled and disabled | 9.09 µA, 0.25 nA | 7.96 µA, 0.21 nA | 10.07 µA, 0.69 nA |
-| `tau_wake`, `wake_charge` | wake-up time constant and the start-up's extra charge | 0.435 µs, 35.2 pC | 0.448 µs, 32.0 pC | 0.435 µs, 36.2 pC |
-| delay on the ramp, model and transistors | | 54.2, 59.8 ns | 56.9, 60.9 ns | 52.3, 61.7 ns |
+| `n_slope`, `unit_share` | step law of the DAC (slope factor and a unit's share of a load) | 1.68, 0.0257 | 1.77, 0.0338 | 1.64, 0.0215 |
+| `a1`, `tau1` | stage 1 gain and time constant | 22.0, 36.0 ns | 22.8, 34.9 ns | 21.4, 36.1 ns |
+| `a2`, `tau2` | stage 2 gain and time constant | 27.0, 15.3 ns | 26.6, 16.1 ns | 25.8, 14.7 ns |
+| `sense_rate` | the sense inverter's rate on stage 2's overdrive | 5.85e8 /(V s) | 9.40e8 /(V s) | 4.14e8 /(V s) |
+| `idd`, `idd_off` | supply current enabled and disabled | 9.35 µA, 0.26 nA | 8.17 µA, 0.22 nA | 10.37 µA, 0.70 nA |
+| `tau_wake`, `wake_charge` | wake-up time constant and the start-up's extra charge | 0.446 µs, 41.7 pC | 0.474 µs, 35.1 pC | 0.435 µs, 42.9 pC |
+| delay on the ramp, model and transistors | | 65.3, 65.0 ns | 62.4, 62.7 ns | 68.8, 67.7 ns |
 
-At tt the model flags 9.4 % sooner than the transistors, against the specification's 15 %. Over the nine points of the record it is 6.6 to 15.2 % sooner, most at tt 85 °C, because the sense inverter's own decision delay is not in it.
+At tt the model is 0.54 % slower than the transistors, against the specification's 15 %, and over the nine points of the record it is within 2.1 %. Stage 2 is measured just off its balance point, where gain2's sense inverter rests at its rail, and the sense inverter is a stage of its own in the model that integrates stage 2's overdrive, with its rate from a step of trim bit 0 across the threshold. It takes 13.9 ns of the 65 ns at tt.
 
 `make converter` runs the model in a behavioural discontinuous non-inverting buck-boost, fed with at most 2.5 µW from a 1 V source behind 100 kΩ, for 1,000 cycles of 20 ms at tt, ss and ff and at −40, 27 and 85 °C. Each process runs at its locked corner's supply and passives (tt at 1.8 V, ss at 1.62 V with resistors and capacitors high, ff at 1.98 V with them low), with the model's parameters from the model bench there. The controller raises `en` 2 µs before each delivery and lowers it after the flag, and the detector's supply is charged over the whole cycle: the wake-up, the delivery and the disabled rest. The detector is compared with a fixed timer sized at tt 27 °C, whose delay follows a simulated kit delay cell (res_high_po charging a MIM capacitor into a kit inverter) at the point's process, passives and temperature, from 0.72 times its tt 27 °C delay at ff −40 °C to 1.34 times at ss 85 °C, and whose own supply is charged to it. The headline figure is the net energy per cycle of the detector against the timer, each one's delivered energy less its own supply energy, out of about 42 nJ delivered per cycle:
 
 | Net energy per cycle | −40 °C | 27 °C | 85 °C |
 |---|---|---|---|
-| tt | +0.047 nJ | −0.136 nJ | +0.152 nJ |
-| ss | +0.538 nJ | +1.841 nJ | +3.955 nJ |
-| ff | +1.461 nJ | +0.722 nJ | +0.289 nJ |
+| tt | +0.048 nJ | −0.147 nJ | +0.160 nJ |
+| ss | +0.529 nJ | +1.836 nJ | +3.961 nJ |
+| ff | +1.441 nJ | +0.698 nJ | +0.264 nJ |
 
-These figures come from the model (`make converter`, 8.7 minutes on 6 cores). The detector gains wherever the timer drifts from zero current: slow and hot the timer lets up to 2.2 nC per cycle flow back, and fast and cold it cuts off 0.68 nC early. It misses its aim at one point. At tt 27 °C, where the timer is exact, it loses 0.136 nJ against the 0.1 nJ allowed, because its own supply takes 0.159 nJ per cycle: 49 pC of wake-up (35 pC of it the start-up's drive of `pbias`, which overshoots), 34 pC of sensing and 5 pC disabled. Trim offset 1 (one step lower) cuts the detector's own reverse charge at tt 27 °C from 27.7 pC to 4.9 pC and its loss there from 0.172 to 0.136 nJ, so the record uses offset 1 at every point. The record, with the charges and parameters at each point, is in `doc/converter.md`.
+These figures come from the model (`make converter` on e8223be, 21 minutes on 4 cores shared with other runs). The detector gains wherever the timer drifts from zero current: slow and hot the timer lets up to 2.2 nC per cycle flow back, and fast and cold it cuts off 0.68 nC early. It misses its aim at one point. At tt 27 °C, where the timer is exact, it loses 0.147 nJ against the 0.1 nJ allowed, because its own supply takes 0.173 nJ per cycle: 55.9 pC of wake-up (41.7 pC of it the start-up's overshoot, which the `pbias` drive follows), 34.9 pC of sensing and 5.2 pC disabled. Trim offset 1 (one step lower) cuts the detector's own reverse charge at tt 27 °C from 24.3 pC to 3.4 pC and its loss there from 0.186 to 0.147 nJ, so the record uses offset 1 at every point. The record, with the charges and parameters at each point, is in `doc/converter.md`.
 
 ![Net energy and lost charge per cycle over temperature](converter.png)
