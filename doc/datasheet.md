@@ -70,7 +70,7 @@ The flag delay falls as the drop steepens, because stage 1 lags a ramp by a time
 
 ![Flag delay against the slope of the drop](delay.png)
 
-The plot comes from `make datasheet` (the `slopes` bench in `benches/datasheet.toml`, nominal devices, extracted frontend), run on the design of fe5242f, before the bias core, the start-up drive and the disabled state changed. It has not been run again since; the flag delay on the 20 mV/µs ramp moved by less than 1 ns at each corner with those changes.
+The plot comes from `make datasheet` (the `slopes` bench in `benches/datasheet.toml`, nominal devices, four extracted leaves), run on the design of e8223be. It takes 83.2 ns at 5 mV/µs and 50.7 ns at 100 mV/µs at tt, and 93.4 ns at 5 mV/µs at ss_cold.
 
 ## Trim
 
@@ -80,7 +80,7 @@ Across temperature, the untrimmed threshold of a sample moves with its mismatch 
 
 ![Threshold before and after trim over temperature](threshold.png)
 
-The plot comes from `make datasheet` (the threshold bench at tt at five temperatures and 1.8 V on six mismatch samples, extracted frontend), run on the design of fe5242f and not run again since. Each temperature is a run of its own that trims the sample at 27 °C first. Sample 3 trims to code 12, whose threshold lies only 0.06 mV above zero at 27 °C, so close that the sweep in the 85 °C run read its flag as high and chose code 11, 0.88 mV above zero. Both codes meet the trim rule of one step above zero, and that is the rise at the right of the plot.
+The plot comes from `make datasheet` (the threshold bench at tt at five temperatures and 1.8 V on six mismatch samples, four extracted leaves), run on the design of e8223be. Each temperature is a run of its own that trims the sample at 27 °C first. Sample 6 trims to code 11, whose threshold lies only 0.06 mV above zero at 27 °C, so close that the sweep in the 85 °C run read its flag as high and chose code 10, 0.88 mV above zero. Both codes meet the trim rule of one step above zero, and that is the rise at the right of the plot.
 
 The trim logic `rtl/trim_sar.sv` goes through the kit's stock OpenROAD flow for sky130hd at its 1 MHz clock (`flow/flow.sh`). It places and routes on a 70 × 70 µm die with 1,690 µm² of cells, with no routing violation, and at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate its worst setup slack is 796.9 ns and its worst hold slack 0.168 ns. The logic bench runs the same RTL in Icarus around the Verilog-A model at 22 offsets, and the search ends on the code of the model's own sweep in every case, with `trim_fail` raised exactly beyond the two ends of the range. Seven of the cases run again with `offset` set, and `trim` then drives the result plus one, held at 11111, with `trim_fail` as before. `doc/tester.md` says when a converter sets `offset`.
 
