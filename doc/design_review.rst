@@ -64,7 +64,7 @@ The plan was reviewed before any circuit was designed. The table keeps each find
 Review of the first cut and of the plan for the drawn core
 ----------------------------------------------------------
 
-The first cut was read again as a designer would, with runs of its benches, and the plan for the drawn core was then read without simulation. Findings R1 to R9 came out of those two readings; R6 to R8 amend R1 and R2. R10 and R11 came out of a reading of the plan for the model, the trim logic's bench and flow, and the last faults. The runs named below are the whole ``signoff run`` on every configuration that ``.ci/run`` made on a clean clone of e8223be, with all four leaves extracted, unless a row names another run (``make crossings`` ran once, on fe5242f's design); the README gives their figures.
+The first cut was read again as a designer would, with runs of its benches, and the plan for the drawn core was then read without simulation. Findings R1 to R9 came out of those two readings; R6 to R8 amend R1 and R2. R10 and R11 came out of a reading of the plan for the model, the trim logic's bench and flow, and the last faults. The runs named below are the whole ``signoff run`` on every configuration that ``.ci/run`` made on a clean clone of e8223be, with all four leaves extracted, unless a row names another run (``make crossings`` ran once, on e8223be's design); the README gives their figures.
 
 .. list-table::
    :header-rows: 1
@@ -98,7 +98,7 @@ The first cut was read again as a designer would, with runs of its benches, and 
      - moderate
      - ``make crossings`` runs threshold, ramp and blanking there once, outside CI
      - ``doc/crossings.md``
-     - passes: every row met at the four crossings, and 70.0 ns at code 31 at ss_cold, on the extracted frontend (run once)
+     - passes: every row met at the four crossings, and 72.5 ns at code 31 at ss_cold, on the four extracted leaves (run once, on e8223be)
    * - R5
      - ``en`` rising on a forward drop of 9 mV raised ``zc`` for 368 to 1,048 ns while the reference started
      - serious
@@ -128,7 +128,7 @@ The first cut was read again as a designer would, with runs of its benches, and 
      - moderate
      - a pfet_01v8_lvt cascode per group, gate on ``dr``, between the group net and its steering pair; group tracks 1.2 µm apart
      - frontend bench, ``cd1_code0_ff``, ``cd1_code13_ff`` and ``cd1_code31_ff``; ``make crossings``, ramp at code 31 at ss_cold
-     - partly: the extraction gives 49 to 74 fF against the plan's 40 fF budget, so the budget is missed, but no row fails: the ramp delay is at most 73.6 ns at the three corners and 70.0 ns at code 31 at ss_cold
+     - partly: the extraction gives 49 to 74 fF against the plan's 40 fF budget, so the budget is missed, but no row fails: the ramp delay is at most 73.6 ns at the three corners and 72.5 ns at code 31 at ss_cold
    * - R10
      - once the frontend is drawn, every bench simulates its extraction, so a circuit fault patched into the cgstage or trimdac schematic changes nothing and goes uncaught
      - moderate

@@ -118,7 +118,7 @@ Figures that the design review asks the benches to show, from the same CI run on
 
 The untrimmed σ was 0.74 to 0.75 mV in the CI run on 9380e15, with bias, blanking and gain2 still schematics, and is 0.97 to 0.99 mV with all four leaves extracted. It stays inside the 1.2 mV that the trim budget allows, and every trimmed row holds, but the cause of the rise has not been traced. The wake-up charge is about 37 pC above what the running current alone would draw in the same time at tt, because the start-up overshoots and the `pbias` drive follows it (see `doc/failures.md`, Wake-up).
 
-`make crossings`, run once outside CI on the design of fe5242f (before the bias core, the start-up drive and the disabled state changed, and not run again since), meets every row at slow devices hot at the high supply, fast devices cold at the low supply, and each process with the passives at the other extreme, and at code 31 at ss_cold. Its table is in `doc/crossings.md`.
+`make crossings`, run once outside CI on the design of e8223be with all four leaves extracted (28 minutes), meets every row at slow devices hot at the high supply, fast devices cold at the low supply, and each process with the passives at the other extreme, and at code 31 at ss_cold. Its table is in `doc/crossings.md`.
 
 The model bench measures the model's parameters at tt from block simulations of the transistors, then runs the model and the transistors on the same 20 mV/µs ramp, each delay counted from its own threshold: 65.3 ns for the model against 65.0 ns for the transistors (0.54 %). The block simulations are the thresholds at codes 0, 13 and 31, an `.ac` of each stage just off its balance point, where gain2's sense inverter rests at its rail, the swings, a step of trim bit 0 across the threshold for the sense inverter's rate, the supply current enabled and 5 to 6 ms after `en` falls, the output edge, and the whole detector waking with `blank` high beside a running copy, which gives the ready state's time constant and the start-up's extra charge. The model carries the sense inverter as a stage that integrates stage 2's overdrive above its trip point, because that inverter takes 13.9 ns of the 65 ns at tt and its delay goes roughly as the inverse square root of the slope. Over the nine points of the converter record the model is within 2.1 % of the transistors. The logic bench runs `rtl/trim_sar.sv` in Icarus through d_cosim around the model with its input shorted, at 20 offsets across the trim range and one beyond each end, and checks each end code against the model's own sweep and `trim_fail`. Seven of those cases run again with the search's `offset` input set, among them both ends and code 30, and check that `trim` drives the result plus one, held at 31, with `trim_fail` unchanged. The flow script `flow/flow.sh` runs the kit's stock OpenROAD flow on trim_sar at 1 MHz on a 70 × 70 µm die (1,690 µm² of cells), and reads the slack at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate.
 

@@ -14,23 +14,23 @@ The benches trim by the full sweep at 27 °C and 1.8 V and then move to the cros
 
 ## Results
 
-This file was written on 2026-12-22 21:37 by `python3 benches/crossings.py --report` from the runs that `make crossings` left in `build/crossings`, and each crossing's date is that of its last run. `python3 benches/crossings.py --corner NAME` reruns one crossing and rewrites the file.
+This file was written on 2026-12-23 19:02 by `python3 benches/crossings.py --out build/crossings`, and each crossing's date is that of its last run. `python3 benches/crossings.py --corner NAME` reruns one crossing and rewrites the file.
 
 | Crossing | Run | Bench | Netlist | Figures | Lowest sw (V) | Highest sw (V) | Rows |
 |---|---|---|---|---|---|---|---|
-| ss_hot | 2026-12-22 21:22 | threshold | extraction of frontend; schematic of bias, blanking, gain2 | trim_code 12, vth_trimmed_mv 0.7685, vth_untrimmed_mv -0.0155, trim_cover_mv 11.4552, step_min_lsb 0.803, step_max_lsb 1.291 | -0.05655 | 0.05741 | threshold_trimmed met |
-| ss_hot | 2026-12-22 21:22 | ramp | extraction of frontend; schematic of bias, blanking, gain2 | trim_code 12, vth_trimmed_mv 0.7685, slope_mv_per_us 19.503, delay_ns 68.223, stage1_gain 21.76 | -0.7299 | 1.9799 | ramp_delay met |
-| ss_hot | 2026-12-22 21:22 | blanking | extraction of frontend; schematic of bias, blanking, gain2 | trim_code 12, vth_trimmed_mv 0.7685, resolve_ns 59.245, false_ns 0, switch_across_v 2.6279, gate_excess_v 0.0234, path_ohm 642.3 | -0.6067 | 2.6279 | blank_recovery met; blanking_false_flag met; blanking_gate_excess met |
-| ff_cold | 2026-12-22 21:28 | threshold | extraction of frontend; schematic of bias, blanking, gain2 | trim_code 12, vth_trimmed_mv 0.7413, vth_untrimmed_mv -0.0672, trim_cover_mv 12.1947, step_min_lsb 0.743, step_max_lsb 1.419 | -0.03874 | 0.03957 | threshold_trimmed met |
-| ff_cold | 2026-12-22 21:28 | ramp | extraction of frontend; schematic of bias, blanking, gain2 | trim_code 12, vth_trimmed_mv 0.7413, slope_mv_per_us 19.59, delay_ns 51.578, stage1_gain 22.56 | -0.6998 | 1.6201 | ramp_delay met |
-| ff_cold | 2026-12-22 21:28 | blanking | extraction of frontend; schematic of bias, blanking, gain2 | trim_code 12, vth_trimmed_mv 0.7413, resolve_ns 48.602, false_ns 0, switch_across_v 2.3365, gate_excess_v 0.03, path_ohm 435.4 | -0.5903 | 2.3365 | blank_recovery met; blanking_false_flag met; blanking_gate_excess met |
-| ss_cold_low_rc | 2026-12-22 21:30 | threshold | extraction of frontend; schematic of bias, blanking, gain2 | trim_code 13, vth_trimmed_mv 0.1837, vth_untrimmed_mv 0.1837, trim_cover_mv 12.3457, step_min_lsb 0.745, step_max_lsb 1.418 | -0.05076 | 0.05219 | threshold_trimmed met |
-| ss_cold_low_rc | 2026-12-22 21:30 | ramp | extraction of frontend; schematic of bias, blanking, gain2 | trim_code 13, vth_trimmed_mv 0.1837, slope_mv_per_us 19.27, delay_ns 58.303, stage1_gain 21.71 | -0.7126 | 1.6199 | ramp_delay met |
-| ss_cold_low_rc | 2026-12-22 21:30 | blanking | extraction of frontend; schematic of bias, blanking, gain2 | trim_code 13, vth_trimmed_mv 0.1837, resolve_ns 54.12, false_ns 0, switch_across_v 2.4214, gate_excess_v 0.0606, path_ohm 701.5 | -0.6382 | 2.4214 | blank_recovery met; blanking_false_flag met; blanking_gate_excess met |
-| ff_hot_high_rc | 2026-12-22 21:33 | threshold | extraction of frontend; schematic of bias, blanking, gain2 | trim_code 12, vth_trimmed_mv 0.7172, vth_untrimmed_mv -0.2051, trim_cover_mv 13.3622, step_min_lsb 0.78, step_max_lsb 1.341 | -0.05514 | 0.05576 | threshold_trimmed met |
-| ff_hot_high_rc | 2026-12-22 21:33 | ramp | extraction of frontend; schematic of bias, blanking, gain2 | trim_code 12, vth_trimmed_mv 0.7172, slope_mv_per_us 19.585, delay_ns 65.752, stage1_gain 23.71 | -0.6409 | 1.9855 | ramp_delay met |
-| ff_hot_high_rc | 2026-12-22 21:33 | blanking | extraction of frontend; schematic of bias, blanking, gain2 | trim_code 12, vth_trimmed_mv 0.7172, resolve_ns 59.787, false_ns 0, switch_across_v 2.5421, gate_excess_v 0.0215, path_ohm 500.4 | -0.5247 | 2.5421 | blank_recovery met; blanking_false_flag met; blanking_gate_excess met |
-| ss_cold | 2026-12-22 21:33 | ramp_code31 | extraction of frontend; schematic of bias, blanking, gain2 | trim_code 31, vth_trimmed_mv -12.8424, slope_mv_per_us 19.572, release_pulses 1, delay_ns 69.968, stage1_gain 26.81 | -0.7461 | 1.6199 | ramp_delay_code31 met |
+| ss_hot | 2026-12-23 18:41 | threshold | extraction of bias, blanking, frontend, gain2 | trim_code 12, vth_trimmed_mv 0.452, vth_untrimmed_mv -0.3457, trim_cover_mv 11.1504 | -0.05655 | 0.05741 | threshold_trimmed met; threshold_offset met |
+| ss_hot | 2026-12-23 18:41 | ramp | extraction of bias, blanking, frontend, gain2 | trim_code 12, vth_trimmed_mv 0.452, slope_mv_per_us 19.522, delay_ns 74.095, stage1_gain 21.41 | -0.7311 | 1.9859 | ramp_delay met; ramp_delay_woken met |
+| ss_hot | 2026-12-23 18:41 | blanking | extraction of bias, blanking, frontend, gain2 | trim_code 12, vth_trimmed_mv 0.452, resolve_ns 56.589, false_ns 0, switch_across_v 2.6279, gate_excess_v 0.0327, path_ohm 731.4 | -0.608 | 2.6279 | blank_recovery met; blanking_false_flag met; blanking_gate_excess met; blanking_path_woken met |
+| ff_cold | 2026-12-23 18:50 | threshold | extraction of bias, blanking, frontend, gain2 | trim_code 12, vth_trimmed_mv 0.5248, vth_untrimmed_mv -0.2929, trim_cover_mv 12.0985 | -0.03874 | 0.03957 | threshold_trimmed met; threshold_offset met |
+| ff_cold | 2026-12-23 18:50 | ramp | extraction of bias, blanking, frontend, gain2 | trim_code 12, vth_trimmed_mv 0.5248, slope_mv_per_us 19.643, delay_ns 56.684, stage1_gain 21.65 | -0.6997 | 1.62 | ramp_delay met; ramp_delay_woken met |
+| ff_cold | 2026-12-23 18:50 | blanking | extraction of bias, blanking, frontend, gain2 | trim_code 12, vth_trimmed_mv 0.5248, resolve_ns 48.966, false_ns 0, switch_across_v 2.3367, gate_excess_v 0.0307, path_ohm 524.6 | -0.588 | 2.3367 | blank_recovery met; blanking_false_flag met; blanking_gate_excess met; blanking_path_woken met |
+| ss_cold_low_rc | 2026-12-23 18:56 | threshold | extraction of bias, blanking, frontend, gain2 | trim_code 12, vth_trimmed_mv 0.7648, vth_untrimmed_mv -0.0885, trim_cover_mv 12.7546 | -0.05076 | 0.05219 | threshold_trimmed met; threshold_offset met |
+| ss_cold_low_rc | 2026-12-23 18:56 | ramp | extraction of bias, blanking, frontend, gain2 | trim_code 12, vth_trimmed_mv 0.7648, slope_mv_per_us 19.26, delay_ns 60.202, stage1_gain 20.58 | -0.7115 | 1.62 | ramp_delay met; ramp_delay_woken met |
+| ss_cold_low_rc | 2026-12-23 18:56 | blanking | extraction of bias, blanking, frontend, gain2 | trim_code 12, vth_trimmed_mv 0.7648, resolve_ns 55.471, false_ns 0, switch_across_v 2.4214, gate_excess_v 0.0511, path_ohm 796.2 | -0.6385 | 2.4214 | blank_recovery met; blanking_false_flag met; blanking_gate_excess met; blanking_path_woken met |
+| ff_hot_high_rc | 2026-12-23 19:00 | threshold | extraction of bias, blanking, frontend, gain2 | trim_code 12, vth_trimmed_mv 0.4632, vth_untrimmed_mv -0.4591, trim_cover_mv 13.1061 | -0.05514 | 0.05576 | threshold_trimmed met; threshold_offset met |
+| ff_hot_high_rc | 2026-12-23 19:00 | ramp | extraction of bias, blanking, frontend, gain2 | trim_code 12, vth_trimmed_mv 0.4632, slope_mv_per_us 19.593, delay_ns 70.992, stage1_gain 23.64 | -0.6418 | 1.9858 | ramp_delay met; ramp_delay_woken met |
+| ff_hot_high_rc | 2026-12-23 19:00 | blanking | extraction of bias, blanking, frontend, gain2 | trim_code 12, vth_trimmed_mv 0.4632, resolve_ns 58.04, false_ns 0, switch_across_v 2.5421, gate_excess_v 0.0233, path_ohm 588.8 | -0.5259 | 2.5421 | blank_recovery met; blanking_false_flag met; blanking_gate_excess met; blanking_path_woken met |
+| ss_cold | 2026-12-23 19:02 | ramp_code31 | extraction of bias, blanking, frontend, gain2 | trim_code 31, vth_trimmed_mv -13.2387, slope_mv_per_us 19.578, release_pulses 1, delay_ns 72.48, stage1_gain 25.81 | -0.7458 | 1.62 | ramp_delay_code31 met |
 
 ## Failures
 
