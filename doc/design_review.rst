@@ -140,7 +140,7 @@ The first cut was read again as a designer would, with runs of its benches, and 
      - moderate
      - 30 minutes on 8 cores for the whole of CI, with the model, logic and flow benches and four faults
      - ``.ci/run`` on a clean clone
-     - passes: 25.6 minutes on 8 cores on a clean clone of 6ecd7bc with an empty HOME, SIGNOFF PASS on all six configurations (28.9 minutes on 9380e15 before the leaves were drawn, with the step sweep at every 1.98 V point and the configurations one after another)
+     - fails: 51.2 minutes (371 CPU-minutes) on 8 cores on a clean clone of 1e7535c with an empty HOME, SIGNOFF PASS on all six configurations; the threshold bench takes about 151 CPU-minutes (the 32-code step sweep at −40 °C and 1.98 V about 10 minutes a corner), the sar bench 113 and the function bench 46. 6ecd7bc took 25.6 minutes on an earlier machine. Listed in ``signoff/pending``
 
 Review of the detector in its converter
 ---------------------------------------

@@ -60,7 +60,7 @@ The macro is 409.1 × 145.0 µm (59,295 µm²), from the GDS and LEF that `layou
 
 ## Results
 
-The figures below come from the whole `signoff run` on all six configurations that `.ci/run` made on a clean clone of e8223be on 2026-12-23 with an empty HOME (SIGNOFF PASS on every configuration, 60.8 minutes on 8 cores that other runs shared, so that time says nothing of CI's own). In every bench of `signoff/bunzcd.toml` all four leaves (frontend, bias, blanking, gain2) are their Magic extractions, capacitance only, and the startup deck holds the whole detector around the bias, so `pbias` carries its real load. signoff labels these rows "on the schematic", but the netlists it simulates are the extractions. Each figure is the worst over the runs that its row makes at that corner.
+The figures below come from the whole `signoff run` on all six configurations that `.ci/run` made on a clean clone of e8223be on 2026-12-23 with an empty HOME (SIGNOFF PASS on every configuration). `.ci/run` on a clean clone of 1e7535c, whose circuits and benches are those of e8223be, gave the same figure for every row and took 51.2 minutes on 8 cores of this machine with nothing else running, over the 30 minutes aimed at (see `signoff/pending`). In every bench of `signoff/bunzcd.toml` all four leaves (frontend, bias, blanking, gain2) are their Magic extractions, capacitance only, and the startup deck holds the whole detector around the bias, so `pbias` carries its real load. signoff labels these rows "on the schematic", but the netlists it simulates are the extractions. Each figure is the worst over the runs that its row makes at that corner.
 
 | Row | Limit | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -126,7 +126,7 @@ Five faults are planted, each a patch under `tests/faults/` that signoff applies
 
 `make converter`, run outside CI (21 minutes on 4 cores shared with other runs, on the design of e8223be), runs the model in a behavioural discontinuous buck-boost for 1,000 cycles at tt, ss and ff and at −40, 27 and 85 °C, against a fixed timer sized at tt 27 °C whose delay follows a kit delay cell at each point. The controller raises `en` 2 µs before each delivery and lowers it after the flag, and each side pays its own supply. The detector, with the search's offset set, gains 0.05 to 3.96 nJ per cycle against the timer at eight of the nine points, out of about 42 nJ delivered, and loses 0.147 nJ at tt 27 °C, where the timer is exact, against an aim of under 0.1 nJ. Its own supply takes 0.173 nJ per cycle there, 55.9 pC of it the wake-up, of which 41.7 pC is the start-up's overshoot, which the `pbias` drive follows. Two attempts at the wake-up charge, a weaker start-up and a held `pbias` drive, cut it to 15 to 20 pC on the enable deck, but the first started the reference only at about 1.6 V on the ss_cold supply ramp and the second left the ss_cold wake-up on a knife edge in one device's width, so neither was kept (`doc/failures.md`, Wake-up). These figures come from the model. The table is in `doc/converter.md`.
 
-`signoff/pending`, which CI prints, holds one item: the converter record's loss at tt 27 °C above. Every row is met and every fault is caught.
+`signoff/pending`, which CI prints, holds two items: the converter record's loss at tt 27 °C above, and CI's own time, 51.2 minutes on 8 cores of this machine against the 30 minutes aimed at, most of it in the threshold, sar and function benches. Every row is met and every fault is caught.
 
 ## Layout of the repository
 
