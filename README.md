@@ -126,7 +126,7 @@ Five faults are planted, each a patch under `tests/faults/` that signoff applies
 
 `make converter`, run outside CI (21 minutes on 4 cores shared with other runs, on the design of e8223be), runs the model in a behavioural discontinuous buck-boost for 1,000 cycles at tt, ss and ff and at −40, 27 and 85 °C, against a fixed timer sized at tt 27 °C whose delay follows a kit delay cell at each point. The controller raises `en` 2 µs before each delivery and lowers it after the flag, and each side pays its own supply. The detector, with the search's offset set, gains 0.05 to 3.96 nJ per cycle against the timer at eight of the nine points, out of about 42 nJ delivered, and loses 0.147 nJ at tt 27 °C, where the timer is exact, against an aim of under 0.1 nJ. Its own supply takes 0.173 nJ per cycle there, 55.9 pC of it the wake-up, of which 41.7 pC is the start-up's overshoot, which the `pbias` drive follows. Two attempts at the wake-up charge, a weaker start-up and a held `pbias` drive, cut it to 15 to 20 pC on the enable deck, but the first started the reference only at about 1.6 V on the ss_cold supply ramp and the second left the ss_cold wake-up on a knife edge in one device's width, so neither was kept (`doc/failures.md`, Wake-up). These figures come from the model. The table is in `doc/converter.md`.
 
-`signoff/pending`, which CI prints, holds two items: the converter record's loss at tt 27 °C above, and CI's own time, 51.2 minutes on 8 cores of this machine against the 30 minutes aimed at, most of it in the threshold, sar and function benches. Every row is met and every fault is caught.
+`signoff/pending`, which CI prints, holds three items: the converter record's loss at tt 27 °C above, CI's own time, 51.2 minutes on 8 cores of this machine against the 30 minutes aimed at, most of it in the threshold, sar and function benches, and the variant for the rectifier's high-side switch, which is not built yet. Every row is met and every fault is caught.
 
 ## Layout of the repository
 

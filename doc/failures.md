@@ -48,6 +48,8 @@ Each failure met in simulation while the first cut was built, with its cause and
 
 **Threshold sweeps too slow for CI.** Two DC sweeps of 441 points for each of 32 codes took about 8 minutes a run. The threshold is now found by bisection on the converter output with 13 operating points, and mismatch samples measure only the codes that their rows need.
 
+**CI over its 30 minutes.** `.ci/run` on a clean clone of 1e7535c took 51.2 minutes (371 CPU-minutes) on 8 cores of this machine, against 25.6 minutes for 6ecd7bc on an earlier machine. The threshold bench takes about 151 CPU-minutes, a third of it the 32-code step sweep at −40 °C and 1.98 V (about 10 minutes a corner), the sar bench 113 and the function bench 46. No bench has been made cheaper yet, so the overrun stands in `signoff/pending` as `ci_time`.
+
 **Woken path read low with ideal test sinks.** The blanking bench's path decks drew 1 µA from `xs` and `xr` with ideal current sources and held `sw` and `swgnd` with ideal sources, with no frontend as load. The sinks pulled `xs` and `xr` to about −0.5 V while the cell was still unpowered, and their recovery during the supply ramp lifted `mid` about 6.6 mV at tt, which flattered `path_woken_ohm` (628, 751 and 592 Ω at tt, ss_cold and ff_hot). The decks now hold two copies of the detector, with `en`, `blank` and the trim code through kit buffers, `sw` and `swgnd` returned through kit resistors and the test current through kit resistors in one copy only. The resistance is the difference between the copies at the same moment, because the frontend's own current through the path is still settling just after the release. They read 634, 776 and 595 Ω (`signoff sim` of the blanking bench on the four extracted leaves).
 
 **Start-up rig lighter than the detector.** The startup deck loaded `pbias` with 16 consumer gates, about 2 pF, while the frontend and stage 2 put about 12 pF on it, so the pbias drive's settling on its real load was never in the row. Size changes to the start-up moved that figure between 0.3 and 4.7 µs on the light rig. The rig now holds the whole detector around the bias (blanking, frontend at code 01101 and gain2, parked, with `blank`, `en` and the trim bits through kit buffers), and gives 0.86, 1.58 and 0.67 µs at tt, ss_cold and ff_hot against 0.75, 2.04 and 0.49 µs before (`signoff sim` of the startup deck on the four extracted leaves). With `no_startup` applied the reference still never settles (120 µs at tt).
