@@ -210,3 +210,9 @@ The signed-off detector was then judged by what it saves in its converter, with 
      - the enable deck judges against an operating point set to the running state with ``en`` high, and prints 1e6 when the band is never reached or the operating point is dead
      - enable deck
      - passes: the running operating point is 9.26, 6.99 and 12.56 µA at tt, ss_cold and ff_hot, and the settle times above are judged against it
+   * - R21
+     - the retest read supply current unblanked, vin was unbounded, the gate bound covered the wake-up
+     - moderate
+     - current read blanked at retest, vin at most vdd, bound stated with ``en`` held
+     - ``doc/tester.md``, README, datasheet
+     - documents only, no run

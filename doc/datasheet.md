@@ -31,13 +31,14 @@ trim[4:0] ─────────────────────► tri
 | supply `vdd` | 1.62 | 1.98 | V |
 | temperature | −40 | 85 | °C |
 | vsense while sensing (`blank` = 0) | −100 | 100 | mV |
+| vin, the rail that the high-side switch ties `sw` to | | vdd | V |
 | `sw` while blanked or disabled (body diodes) | −0.7 | vin + 0.7 | V |
 | `swgnd` | −0.1 | 0.1 | V |
 | `blank` high after `en` rises (wake-up time) | 2 | | µs |
 | `blank` fall after the rising edge at the low-side driver's input | 1 | | ns |
 | load on `zc` | | one kit inverter and 20 fF | |
 
-Over the whole `sw` range no gate of the detector sees more than the supply plus 0.1 V from another terminal of its device, with `en` high or low, because the pass devices at `sw` and `swgnd` have their gates at `mid`, half the supply. `blank` must rise before the power switch turns off and fall only once the switch is driven on. A release 0.35 ns after the driver's input still held the gate bound at ss_cold in sweeps of the schematic, so the 1 ns condition has margin. The wake-up time covers the start of the whole detector: its supply current settles within 10 % of its running value in 0.94, 1.73 and 0.72 µs at tt, ss_cold and ff_hot, and the flag stays low through a release at 2 µs at every corner.
+Over the whole `sw` range no gate of the detector sees more than the supply plus 0.1 V from another terminal of its device, with `en` held high or low, because the pass devices at `sw` and `swgnd` have their gates at `mid`, half the supply. In the first microsecond after `en` rises, the kit's quasi-static models put internal nodes of the long pfets on `pbias` well beyond this bound, and what the devices see there is not settled. `blank` must rise before the power switch turns off and fall only once the switch is driven on. A release 0.35 ns after the driver's input still held the gate bound at ss_cold in sweeps of the schematic, so the 1 ns condition has margin. The wake-up time covers the start of the whole detector: its supply current settles within 10 % of its running value in 0.94, 1.73 and 0.72 µs at tt, ss_cold and ff_hot, and the flag stays low through a release at 2 µs at every corner.
 
 ## Electrical characteristics
 

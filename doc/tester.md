@@ -41,9 +41,9 @@ A part with `trim_fail` = 1 is searched once more after the contacts are checked
 | `trim_fail` | 0 |
 | `zc` at the stored code | 0 |
 | `zc` at the stored code + 1 (skipped at 11111) | 1 |
-| supply current with `en` = 1, `blank` = 0 | at most 12 µA |
+| supply current with `en` = 1 and `blank` = 1 (flag held low) | at most 12 µA |
 
-The last two flag checks confirm that the threshold lies between zero and one step above it, so a part that passes them starts its life within the largest step, 1.09 mV at 27 °C, of zero.
+The last two flag checks confirm that the threshold lies between zero and one step above it, so a part that passes them starts its life within the largest step, 1.09 mV at 27 °C, of zero. The supply current is read blanked because, with the input shorted at the stored code, the threshold can lie within a few tens of microvolts of the input, where the output stage sits between the rails and draws more.
 
 ## Delay-compensation offset
 
